@@ -1,0 +1,30 @@
+SHELL := /bin/bash
+PYTHON ?= python3
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+.PHONY: all build array seq signoff pytest test clean
+
+all: build
+	signoff sim signoff/penrill.toml enable --corner tt
+
+build: array seq
+
+array:
+	mkdir -p build
+	$(PYTHON) scripts/gen_array.py build/penrill_array.sp
+	cmp build/penrill_array.sp spice/penrill_array.sp
+
+seq:
+	bash scripts/build_seq.sh
+
+signoff: build
+	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
+	echo "== signoff/pending"; cat signoff/pending; exit $$status
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+test: signoff pytest
+
+clean:
+	rm -rf build spec

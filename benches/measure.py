@@ -1,0 +1,210 @@
+"""Figures of the Penrill benches, from the tables that their decks write with wrdata."""
+
+import math
+import os
+import sys
+from pathlib import Path
+
+
+class MeasureError(Exception):
+    pass
+
+
+def read_table(path):
+    """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames, by vector name."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such table")
+    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
+    if len(lines) < 2:
+        raise MeasureError(f"{path}: no data")
+    names = lines[0]
+    columns = {name: [] for name in names}
+    for number, words in enumerate(lines[1:], start=2):
+        if len(words) != len(names):
+            raise MeasureError(f"{path}:{number}: {len(words)} values under {len(names)} names")
+        for name, word in zip(names, words):
+            try:
+                value = float(word)
+            except ValueError:
+                raise MeasureError(f"{path}:{number}: '{word}' is not a number") from None
+            if not math.isfinite(value):
+                raise MeasureError(f"{path}:{number}: {name} is {word}")
+            columns[name].append(value)
+    return columns
+
+
+def column(table, name):
+    if name not in table:
+        raise MeasureError(f"the table has no column {name} (it has {', '.join(table)})")
+    return table[name]
+
+
+def interpolate(xs, ys, x):
+    """ys at x, on a rising scale xs."""
+    if len(xs) != len(ys) or len(xs) < 2:
+        raise MeasureError("a curve needs two or more points")
+    if not xs[0] <= x <= xs[-1]:
+        raise MeasureError(f"{x:g} lies outside the sweep {xs[0]:g} to {xs[-1]:g}")
+    for left in range(len(xs) - 1):
+        if xs[left] <= x <= xs[left + 1]:
+            span = xs[left + 1] - xs[left]
+            share = (x - xs[left]) / span if span else 0.0
+            return ys[left] + share * (ys[left + 1] - ys[left])
+    raise MeasureError("the sweep does not rise")
+
+
+def compliance_pct(volts, amps, low=1.1, high=3.0, at=2.0):
+    """Largest minus least current between low and high, over the current at 'at', in percent."""
+    inside = [current for volt, current in zip(volts, amps) if low - 1e-9 <= volt <= high + 1e-9]
+    if len(inside) < 2 or volts[0] > low + 1e-9 or volts[-1] < high - 1e-9:
+        raise MeasureError(f"the sweep does not span {low:g} to {high:g} V")
+    reference = interpolate(volts, amps, at)
+    if reference <= 0:
+        raise MeasureError(f"the current at {at:g} V is {reference:g}, not a sink")
+    return 100.0 * (max(inside) - min(inside)) / reference
+
+
+def knee(volts, amps, fraction=0.99):
+    """The least drain voltage at which the current reaches fraction of its value at the sweep's end."""
+    target = fraction * amps[-1]
+    if amps[-1] <= 0:
+        raise MeasureError("the finger carries no current at the end of the sweep")
+    for left in range(len(volts) - 1):
+        if amps[left] < target <= amps[left + 1]:
+            return volts[left] + (target - amps[left]) * (volts[left + 1] - volts[left]) / (amps[left + 1] - amps[left])
+    if amps[0] >= target:
+        raise MeasureError("the sweep starts above the knee")
+    raise MeasureError("the current never reaches the knee")
+
+
+def dnl_lsb(currents):
+    """Largest absolute step error, in LSB taken from the end points, over a code-ordered list."""
+    if len(currents) < 3:
+        raise MeasureError("DNL needs three or more codes")
+    lsb = (currents[-1] - currents[0]) / (len(currents) - 1)
+    if lsb <= 0:
+        raise MeasureError(f"the full-scale step is {lsb:g}, so the codes do not rise")
+    return max(abs((upper - lower) / lsb - 1.0) for lower, upper in zip(currents, currents[1:]))
+
+
+def average(times, values, start, stop):
+    """Mean of a waveform between two times, by the trapezoid rule."""
+    if not times[0] <= start < stop <= times[-1]:
+        raise MeasureError(f"the window {start:g} to {stop:g} s lies outside the run")
+    area = 0.0
+    points = [(t, v) for t, v in zip(times, values) if start < t < stop]
+    points = [(start, interpolate(times, values, start)), *points, (stop, interpolate(times, values, stop))]
+    for (t0, v0), (t1, v1) in zip(points, points[1:]):
+        area += 0.5 * (v0 + v1) * (t1 - t0)
+    return area / (stop - start)
+
+
+def settle_time(times, values, start, final, tolerance=0.01):
+    """Time from start to the last moment at which the waveform lies outside final +- tolerance * final."""
+    if final <= 0:
+        raise MeasureError(f"the final value is {final:g}")
+    band = tolerance * final
+    last = None
+    for time, value in zip(times, values):
+        if time >= start and abs(value - final) > band:
+            last = time
+    if last is None:
+        return 0.0
+    if last >= times[-1]:
+        raise MeasureError("the waveform is still outside the band at the end of the run")
+    return last - start
+
+
+def overshoot_pct(times, values, start, final):
+    """How far the waveform rises above its final value after start, in percent of it (0 if never)."""
+    peak = max(value for time, value in zip(times, values) if time >= start)
+    return max(0.0, 100.0 * (peak - final) / final)
+
+
+def rising_edge(times, values, level):
+    for left in range(len(times) - 1):
+        if values[left] < level <= values[left + 1]:
+            return times[left] + (level - values[left]) * (times[left + 1] - times[left]) / (values[left + 1] - values[left])
+    raise MeasureError(f"the signal never rises through {level:g}")
+
+
+def staircase(times, amps, bits, threshold):
+    """The current at the end of each code's longest dwell, for codes 0 to 31, decoded from the five bit waveforms.
+
+    Bits that switch a little apart pass through other codes for an instant, so only the longest dwell counts."""
+    codes = [sum((bit[index] > threshold) << weight for weight, bit in enumerate(bits)) for index in range(len(times))]
+    longest, plateau, first = {}, {}, 0
+    for index in range(1, len(times) + 1):
+        if index == len(times) or codes[index] != codes[first]:
+            dwell = times[index - 1] - times[first]
+            if dwell > longest.get(codes[first], -1.0):
+                longest[codes[first]], plateau[codes[first]] = dwell, amps[index - 1]
+            first = index
+    missing = [code for code in range(32) if code not in plateau]
+    if missing:
+        raise MeasureError(f"the ramp never dwelt at code {missing[0]}")
+    return [plateau[code] for code in range(32)]
+
+
+def fs_figures(folder):
+    sweep = read_table(Path(folder) / "fs_sweep.txt")
+    volts, amps = column(sweep, "v(pin)"), column(sweep, "ipin")
+    probe = read_table(Path(folder) / "fs_knee.txt")
+    point = read_table(Path(folder) / "fs_point.txt")
+    finger_knee = knee(column(probe, "v(probe)"), column(probe, "iprobe"))
+    drain = min(column(point, name)[0] for name in ("v(xdut.d0)", "v(xdut.d1)", "v(xdut.d2)", "v(xdut.d3)", "v(xdut.d4)"))
+    return {
+        "i_fs_ma": 1e3 * interpolate(volts, amps, 2.0),
+        "compliance_pct": compliance_pct(volts, amps),
+        "knee_v": finger_knee,
+        "drain_margin_mv": 1e3 * (drain - finger_knee),
+    }
+
+
+def dnl_figures(folder):
+    table = read_table(Path(folder) / "dnl_codes.txt")
+    currents = column(table, "icode")
+    if len(currents) != 32:
+        raise MeasureError(f"{len(currents)} codes in the table, not 32")
+    return {"dnl_lsb": dnl_lsb(currents), "lsb_ua": 1e6 * (currents[-1] - currents[0]) / 31}
+
+
+def enable_figures(folder):
+    wave = read_table(Path(folder) / "enable_wave.txt")
+    times, amps = column(wave, "time"), column(wave, "ipin")
+    bits = [column(wave, f"v(xdut.on{bit})") for bit in range(5)]
+    supply = column(wave, "isupply")
+    vdd = float(os.environ.get("SIGNOFF_VDD", "1.2"))
+    enable = rising_edge(times, column(wave, "v(en)"), vdd / 2)
+    final = average(times, amps, times[-1] - 0.5e-6, times[-1])
+    steps = staircase(times, amps, bits, vdd / 2)
+    return {
+        "i31_ma": 1e3 * final,
+        "settle_us": 1e6 * settle_time(times, amps, enable, final),
+        "overshoot_pct": overshoot_pct(times, amps, enable, final),
+        "stair_dnl_lsb": dnl_lsb(steps),
+        "isupply_ua": 1e6 * average(times, supply, times[-1] - 1e-6, times[-1]),
+    }
+
+
+FIGURES = {"fs": fs_figures, "dnl": dnl_figures, "enable": enable_figures}
+
+
+def main(arguments):
+    if len(arguments) != 1 or arguments[0] not in FIGURES:
+        print(f"usage: measure.py {'|'.join(FIGURES)}", file=sys.stderr)
+        return 2
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    try:
+        figures = FIGURES[arguments[0]](folder)
+    except MeasureError as error:
+        print(f"error: {arguments[0]}: {error}")
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

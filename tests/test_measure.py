@@ -1,0 +1,207 @@
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+import measure  # noqa: E402
+
+
+def ramp(start, stop, count):
+    return [start + (stop - start) * index / (count - 1) for index in range(count)]
+
+
+# tables
+
+def write(path, text):
+    path.write_text(text)
+    return path
+
+
+def test_table_reads_named_columns(tmp_path):
+    table = measure.read_table(write(tmp_path / "t.txt", " v(pin) ipin\n 1.0 2e-3\n 2.0 3e-3\n"))
+    assert table["v(pin)"] == [1.0, 2.0]
+    assert table["ipin"] == [2e-3, 3e-3]
+
+
+def test_missing_table_fails(tmp_path):
+    with pytest.raises(measure.MeasureError):
+        measure.read_table(tmp_path / "absent.txt")
+
+
+def test_garbled_table_fails(tmp_path):
+    with pytest.raises(measure.MeasureError):
+        measure.read_table(write(tmp_path / "t.txt", "a b\n1.0 x\n"))
+    with pytest.raises(measure.MeasureError):
+        measure.read_table(write(tmp_path / "t.txt", "a b\n1.0\n"))
+    with pytest.raises(measure.MeasureError):
+        measure.read_table(write(tmp_path / "t.txt", "a b\n1.0 nan\n"))
+    with pytest.raises(measure.MeasureError):
+        measure.read_table(write(tmp_path / "t.txt", "a b\n"))
+
+
+def test_missing_column_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.column({"a": [1.0]}, "b")
+
+
+# compliance
+
+def test_compliance_of_a_known_slope():
+    volts = ramp(1.0, 3.2, 23)
+    amps = [8e-3 * (1 + 0.001 * (volt - 2.0)) for volt in volts]
+    # 1.9 V of pin at 0.1% a volt, over the current at 2.0 V
+    assert measure.compliance_pct(volts, amps) == pytest.approx(0.19, rel=1e-6)
+
+
+def test_compliance_sign_and_order_do_not_matter():
+    volts = ramp(1.1, 3.0, 20)
+    falling = [8e-3 * (1 - 0.002 * volt) for volt in volts]
+    rising = [8e-3 * (1 + 0.002 * volt) for volt in volts]
+    assert measure.compliance_pct(volts, falling) == pytest.approx(measure.compliance_pct(volts, rising), rel=0.01)
+    dip = [8e-3] * 20
+    dip[3] = 7.9e-3
+    assert measure.compliance_pct(volts, dip) == pytest.approx(1.25, rel=1e-6)
+    dip.reverse()
+    assert measure.compliance_pct(volts, dip) == pytest.approx(1.25, rel=1e-6)
+
+
+def test_compliance_needs_the_whole_span():
+    with pytest.raises(measure.MeasureError):
+        measure.compliance_pct(ramp(1.5, 3.0, 10), [1e-3] * 10)
+
+
+def test_compliance_needs_a_sink():
+    with pytest.raises(measure.MeasureError):
+        measure.compliance_pct(ramp(1.1, 3.0, 10), [-1e-3] * 10)
+
+
+# knee
+
+def test_knee_of_a_known_curve():
+    volts = ramp(0.0, 1.2, 121)
+    amps = [64e-6 * min(1.0, volt / 0.4) for volt in volts]
+    assert measure.knee(volts, amps) == pytest.approx(0.396, abs=1e-3)
+    doubled = [64e-6 * min(1.0, volt / 0.8) for volt in volts]
+    assert measure.knee(volts, doubled) == pytest.approx(0.792, abs=1e-3)
+
+
+def test_knee_fails_without_current():
+    with pytest.raises(measure.MeasureError):
+        measure.knee([0.0, 1.0], [0.0, 0.0])
+
+
+# DNL
+
+def test_dnl_of_an_ideal_staircase_is_zero():
+    assert measure.dnl_lsb([64e-6 * code for code in range(32)]) == pytest.approx(0.0, abs=1e-12)
+
+
+def test_dnl_of_a_known_error():
+    currents = [64e-6 * code for code in range(32)]
+    currents[16:] = [current + 32e-6 for current in currents[16:]]
+    lsb = (currents[-1] - currents[0]) / 31
+    assert measure.dnl_lsb(currents) == pytest.approx((64e-6 + 32e-6) / lsb - 1, rel=1e-9)
+
+
+def test_dnl_picks_the_worst_in_either_order():
+    small = [1.0 * code for code in range(8)]
+    small[2] += 0.2
+    small[5] -= 0.4
+    other = [1.0 * code for code in range(8)]
+    other[2] -= 0.4
+    other[5] += 0.2
+    assert measure.dnl_lsb(small) == pytest.approx(measure.dnl_lsb(other), rel=1e-9)
+    assert measure.dnl_lsb(small) == pytest.approx(0.4, rel=1e-9)
+
+
+def test_dnl_of_a_falling_staircase_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.dnl_lsb([31.0 - code for code in range(32)])
+
+
+# enable
+
+def first_order(times, start, final, tau):
+    import math
+    return [0.0 if time < start else final * (1 - math.exp(-(time - start) / tau)) for time in times]
+
+
+def test_settle_time_of_a_first_order_step():
+    times = ramp(0.0, 20e-6, 20001)
+    amps = first_order(times, 1e-6, 8e-3, 1e-6)
+    # ln(100) time constants
+    assert measure.settle_time(times, amps, 1e-6, 8e-3) == pytest.approx(4.605e-6, rel=2e-3)
+    slower = first_order(times, 1e-6, 8e-3, 2e-6)
+    assert measure.settle_time(times, slower, 1e-6, 8e-3) == pytest.approx(9.21e-6, rel=2e-3)
+
+
+def test_settle_time_fails_when_never_settled():
+    times = ramp(0.0, 2e-6, 201)
+    with pytest.raises(measure.MeasureError):
+        measure.settle_time(times, first_order(times, 0.0, 8e-3, 5e-6), 0.0, 8e-3)
+
+
+def test_overshoot_of_a_known_peak():
+    times = ramp(0.0, 10e-6, 1001)
+    amps = [8e-3] * 1001
+    amps[500] = 8.16e-3
+    assert measure.overshoot_pct(times, amps, 0.0, 8e-3) == pytest.approx(2.0, rel=1e-9)
+    assert measure.overshoot_pct(times, [8e-3] * 1001, 0.0, 8e-3) == 0.0
+
+
+def test_average_of_a_known_wave():
+    times = ramp(0.0, 2e-6, 201)
+    assert measure.average(times, [2.0 * time for time in times], 1e-6, 2e-6) == pytest.approx(3e-6, rel=1e-6)
+    with pytest.raises(measure.MeasureError):
+        measure.average(times, times, 1e-6, 3e-6)
+
+
+def test_rising_edge_is_not_a_falling_one():
+    times = ramp(0.0, 4.0, 5)
+    assert measure.rising_edge(times, [1.0, 0.0, 0.0, 1.0, 1.0], 0.5) == pytest.approx(2.5)
+
+
+def steps(codes, currents, dwell=10, glitch_at=None):
+    times, amps, bits = [], [], [[] for _ in range(5)]
+    for code in codes:
+        for _ in range(dwell):
+            times.append(len(times) * 1e-9)
+            amps.append(currents[code])
+            for weight in range(5):
+                bits[weight].append(1.2 * (code >> weight & 1))
+        if glitch_at is not None and code == glitch_at:
+            times.append(len(times) * 1e-9)
+            amps.append(currents[code])
+            for weight in range(5):
+                bits[weight].append(0.0)
+    return times, amps, bits
+
+
+def test_staircase_reads_each_code():
+    currents = [256e-6 * code for code in range(32)]
+    currents[20] += 50e-6
+    times, amps, bits = steps(range(32), currents)
+    found = measure.staircase(times, amps, bits, 0.6)
+    assert found == currents
+    assert measure.dnl_lsb(found) == pytest.approx(50e-6 / ((currents[31] - currents[0]) / 31), rel=1e-6)
+
+
+def test_staircase_ignores_a_passing_code():
+    currents = [256e-6 * code for code in range(32)]
+    times, amps, bits = steps(range(32), currents, glitch_at=15)
+    assert measure.staircase(times, amps, bits, 0.6)[0] == 0.0
+
+
+def test_staircase_with_a_missing_code_fails():
+    currents = [256e-6 * code for code in range(32)]
+    times, amps, bits = steps([code for code in range(32) if code != 7], currents)
+    with pytest.raises(measure.MeasureError):
+        measure.staircase(times, amps, bits, 0.6)
+
+
+def test_command_fails_on_a_missing_table(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert measure.main(["dnl"]) == 1
+    assert "error:" in capsys.readouterr().out
+    assert measure.main(["nothing"]) == 2
