@@ -1,4 +1,4 @@
-dnl: pin current at every code, one operating point each
+dnl: pin current at every code, one dc sweep
 .include ../spice/penrill_core.sp
 .include reference.sp
 .param high_range=1
@@ -9,13 +9,15 @@ xref vddio ref reference
 xdut vdd 0 vddio ref pin on0 on1 on2 on3 on4 cas_en low_range settle penrill_core
 vpin pin 0 2.0
 
-* logic levels through 50 ohm, set code by code below
-vbit0 bit0 0 0
-vbit1 bit1 0 0
-vbit2 bit2 0 0
-vbit3 bit3 0 0
-vbit4 bit4 0 0
-vcas cas 0 0
+* logic levels through 50 ohm
+* one dc sweep of the code, so every point starts from its neighbour's solution
+vcode code 0 0
+bbit0 bit0 0 v = {vdd}*(floor(v(code)+0.5) - 2*floor((v(code)+0.5)/2))
+bbit1 bit1 0 v = {vdd}*(floor((v(code)+0.5)/2) - 2*floor((v(code)+0.5)/4))
+bbit2 bit2 0 v = {vdd}*(floor((v(code)+0.5)/4) - 2*floor((v(code)+0.5)/8))
+bbit3 bit3 0 v = {vdd}*(floor((v(code)+0.5)/8) - 2*floor((v(code)+0.5)/16))
+bbit4 bit4 0 v = {vdd}*(floor((v(code)+0.5)/16) - 2*floor((v(code)+0.5)/32))
+bcas cas 0 v = v(code) > 0.5 ? {vdd} : 0
 ron0 bit0 on0 50
 ron1 bit1 on1 50
 ron2 bit2 on2 50
@@ -27,54 +29,10 @@ rrange range low_range 50
 rsettle 0 settle 50
 
 .control
-set wr_vecnames
-op
-let level = v(vdd)
-let icode = vector(32)
-let code = 0
-while code < 32
-  let rest = code
-  let weight = 16
-  let bit = 4
-  while bit >= 0
-    let high = floor(rest/weight)
-    let rest = rest - high*weight
-    let volts = high*level
-    if bit = 4
-      alter vbit4 dc = volts
-    end
-    if bit = 3
-      alter vbit3 dc = volts
-    end
-    if bit = 2
-      alter vbit2 dc = volts
-    end
-    if bit = 1
-      alter vbit1 dc = volts
-    end
-    if bit = 0
-      alter vbit0 dc = volts
-    end
-    let weight = weight/2
-    let bit = bit - 1
-  end
-  let volts = (code > 0)*level
-  alter vcas dc = volts
-  op
-  let current = -i(vpin)
-  set current = "$&current"
-  destroy
-  setplot op1
-  let icode[code] = $current
-  let code = code + 1
-end
-
-* a plot of its own, so that the code is the table's scale
 set wr_singlescale
-setplot new
-let codes = vector(32)
-let icode = op1.icode
-setscale codes
+set wr_vecnames
+dc vcode 0 31 1
+let icode = -i(vpin)
 wrdata dnl_codes.txt icode
 .endc
 .end

@@ -1,0 +1,22 @@
+* level shifter for the cascode enable, cas_off high while the sink is off or vdd is absent
+.subckt penrill_shift cas_en cas_off vdd vddio vss
+
+xinv cas_en_n cas_en vdd vss sg13g2_inv_1
+
+* cross-coupled pair
+* the pull-downs see only vdd on their gates, near the hv threshold at ss_cold, so they
+* are wide and the loads narrow and long
+xpull_off cas_off cas_en vss vss sg13_hv_nmos w=10u l=0.45u ng=2
+xpull_on cas_on cas_en_n vss vss sg13_hv_nmos w=10u l=0.45u ng=2
+xload_off cas_off cas_on vddio vddio sg13_hv_pmos w=0.5u l=1u
+xload_on cas_on cas_off vddio vddio sg13_hv_pmos w=0.5u l=1u
+
+* vdd detector
+* a long pmos trickle that the vdd-gated nmos overrides whenever vdd is up. With vdd down,
+* absent rises to vddio and forces the pair to cas_off high.
+xtrickle absent vss vddio vddio sg13_hv_pmos w=0.3u l=20u
+xsense absent vdd vss vss sg13_hv_nmos w=2u l=0.45u
+xforce cas_on absent vss vss sg13_hv_nmos w=2u l=0.45u
+
+xc_out cas_off vss cparasitic c=20f
+.ends penrill_shift
