@@ -1,7 +1,10 @@
-dnl: pin current at every code, one dc sweep
+dnl: pin current at every code, one transient through codes 0 to 31
 .include ../spice/penrill_core.sp
 .include reference.sp
 .param high_range=1
+* 0.2 us a code: the pin current moves less than 0.001 LSB over the last half of each code
+.param tcode=0.2u
+.param tedge=1n
 
 vdd vdd 0 {vdd}
 vddio vddio 0 {vddio}
@@ -9,30 +12,39 @@ xref vddio ref reference
 xdut vdd 0 vddio ref pin on0 on1 on2 on3 on4 cas_en low_range settle penrill_core
 vpin pin 0 2.0
 
-* logic levels through 50 ohm
-* one dc sweep of the code, so every point starts from its neighbour's solution
-vcode code 0 0
-bbit0 bit0 0 v = {vdd}*(floor(v(code)+0.5) - 2*floor((v(code)+0.5)/2))
-bbit1 bit1 0 v = {vdd}*(floor((v(code)+0.5)/2) - 2*floor((v(code)+0.5)/4))
-bbit2 bit2 0 v = {vdd}*(floor((v(code)+0.5)/4) - 2*floor((v(code)+0.5)/8))
-bbit3 bit3 0 v = {vdd}*(floor((v(code)+0.5)/8) - 2*floor((v(code)+0.5)/16))
-bbit4 bit4 0 v = {vdd}*(floor((v(code)+0.5)/16) - 2*floor((v(code)+0.5)/32))
-bcas cas 0 v = v(code) > 0.5 ? {vdd} : 0
+* a binary count through 50 ohm with 1 ns edges: bit k toggles every 2^k codes
+* a dc sweep of the code needs dynamic gmin stepping at every point, since the steering's
+* gate chains flip by a whole supply between points, while a transient walks through them
+vbit0 bit0 0 pulse(0 {vdd} {tcode-tedge/2} {tedge} {tedge} {tcode-tedge} {2*tcode})
+vbit1 bit1 0 pulse(0 {vdd} {2*tcode-tedge/2} {tedge} {tedge} {2*tcode-tedge} {4*tcode})
+vbit2 bit2 0 pulse(0 {vdd} {4*tcode-tedge/2} {tedge} {tedge} {4*tcode-tedge} {8*tcode})
+vbit3 bit3 0 pulse(0 {vdd} {8*tcode-tedge/2} {tedge} {tedge} {8*tcode-tedge} {16*tcode})
+vbit4 bit4 0 pulse(0 {vdd} {16*tcode-tedge/2} {tedge} {tedge} {16*tcode-tedge} {32*tcode})
 ron0 bit0 on0 50
 ron1 bit1 on1 50
 ron2 bit2 on2 50
 ron3 bit3 on3 50
 ron4 bit4 on4 50
+* the cascode comes on with the first code, as the sequencer raises cas_en
+vcas cas 0 pwl(0 0 {tcode-tedge/2} 0 {tcode+tedge/2} {vdd})
 rcas cas cas_en 50
 vrange range 0 {(1-high_range)*vdd}
 rrange range low_range 50
-rsettle 0 settle 50
+* settle held closed, as through a ramp: ga then recovers from each step in about 0.15 us,
+* and a static step does not depend on it, since no dc current flows in the filter's resistor
+vsettle settleset 0 {vdd}
+rsettle settleset settle 50
+
+* the figure is the static current at each code, not the path between codes, so the
+* truncation error control is relaxed (trtol, chgtol) and a point may take 30 iterations
+.option trtol=30 chgtol=1e-12 itl4=30
 
 .control
 set wr_singlescale
 set wr_vecnames
-dc vcode 0 31 1
-let icode = -i(vpin)
-wrdata dnl_codes.txt icode
+save i(vpin) v(on0) v(on1) v(on2) v(on3) v(on4)
+tran 1n 6.4u 0 20n
+let ipin = -i(vpin)
+wrdata dnl_wave.txt ipin v(on0) v(on1) v(on2) v(on3) v(on4)
 .endc
 .end

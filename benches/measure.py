@@ -147,6 +147,13 @@ def staircase(times, amps, bits, threshold):
     return [plateau[code] for code in range(32)]
 
 
+def corner_vdd():
+    """The corner's core supply, which signoff gives every script; the logic threshold is half of it."""
+    if "SIGNOFF_VDD" not in os.environ:
+        raise MeasureError("SIGNOFF_VDD is not set, so the logic threshold is unknown")
+    return float(os.environ["SIGNOFF_VDD"])
+
+
 def fs_figures(folder):
     sweep = read_table(Path(folder) / "fs_sweep.txt")
     volts, amps = column(sweep, "v(pin)"), column(sweep, "ipin")
@@ -163,10 +170,11 @@ def fs_figures(folder):
 
 
 def dnl_figures(folder):
-    table = read_table(Path(folder) / "dnl_codes.txt")
-    currents = column(table, "icode")
-    if len(currents) != 32:
-        raise MeasureError(f"{len(currents)} codes in the table, not 32")
+    wave = read_table(Path(folder) / "dnl_wave.txt")
+    times, amps = column(wave, "time"), column(wave, "ipin")
+    bits = [column(wave, f"v(on{bit})") for bit in range(5)]
+    vdd = corner_vdd()
+    currents = staircase(times, amps, bits, vdd / 2)
     return {"dnl_lsb": dnl_lsb(currents), "lsb_ua": 1e6 * (currents[-1] - currents[0]) / 31}
 
 
@@ -175,7 +183,7 @@ def enable_figures(folder):
     times, amps = column(wave, "time"), column(wave, "ipin")
     bits = [column(wave, f"v(xdut.on{bit})") for bit in range(5)]
     supply = column(wave, "isupply")
-    vdd = float(os.environ.get("SIGNOFF_VDD", "1.2"))
+    vdd = corner_vdd()
     enable = rising_edge(times, column(wave, "v(en)"), vdd / 2)
     final = average(times, amps, times[-1] - 0.5e-6, times[-1])
     steps = staircase(times, amps, bits, vdd / 2)

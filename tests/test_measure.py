@@ -205,3 +205,11 @@ def test_command_fails_on_a_missing_table(tmp_path, monkeypatch, capsys):
     assert measure.main(["dnl"]) == 1
     assert "error:" in capsys.readouterr().out
     assert measure.main(["nothing"]) == 2
+
+
+def test_logic_threshold_needs_the_corner_supply(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_VDD", raising=False)
+    with pytest.raises(measure.MeasureError):
+        measure.corner_vdd()
+    monkeypatch.setenv("SIGNOFF_VDD", "1.08")
+    assert measure.corner_vdd() == pytest.approx(1.08)
