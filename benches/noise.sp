@@ -26,11 +26,15 @@ rsettle 0 settle 50
 .control
 op
 print v(xdut.ga) v(xdut.vc) i(vsense)
-noise v(sensed) vpin lin 1 1meg 1meg
+* two points a sweep, so that the spectrum is a vector; the first point is the figure
+noise v(sensed) vpin lin 2 1meg 2meg
+setplot noise1
 let in_1mhz_pa = 1e12*onoise_spectrum[0]
 print in_1mhz_pa
-noise v(sensed) vpin lin 1 10k 10k
+noise v(sensed) vpin lin 2 10k 20k 1
+setplot noise3
 let in_10khz_pa = 1e12*onoise_spectrum[0]
 print in_10khz_pa
+display
 .endc
 .end
