@@ -54,3 +54,37 @@ First review
      - moderate
      - Budgets at best-case R and C, and at least 50 pF on ``ga``.
      - ``noise`` at ff_hot, whose corner sets best-case passives.
+
+Second review
+-------------
+
+A second reading of the plan and the specification found five more cases. Each held for the plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 10 30 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - A host drops ``en`` at code 31 in the high range, lowers ``high_range`` and raises ``en`` again before the next clock edge. The ``en`` synchroniser still holds 1, the code leaves 0 before the new range arrives, and the ramp ends at 7.94 mA with ``ready`` high. The same happens when both pins change at one clock edge.
+     - serious
+     - ``en`` low clears its synchroniser asynchronously, and the code stays at 0 for two cycles after ``en`` is seen.
+     - The sequencer testbench, with both cases, is not built yet.
+   * - No row judges the low range, so a range switch that joins only two of the three switched diode fingers (2.65 mA full scale) passes every row.
+     - serious
+     - The project's row ``fs_low`` holds low-range full scale to 1.984 mA within 4% at every corner.
+     - ``fs`` at every corner, and the planted fault ``range_pass_polarity``, which fails ``fs_low``. A whole-circuit enable after a change to the low range is not built yet.
+   * - An effective 0.5 Ohm of vss wiring between the diode and the units gives 4 mV at 7.94 mA, a 3.2% current error that an extraction without wire resistance never shows.
+     - serious
+     - The diode-to-unit vss difference is budgeted at 0.5 mV, and the full-scale rows must run on an extraction that keeps the drawn vss and drain wire resistance.
+     - The drawn array and its extraction, not built yet.
+   * - With the reference late after reset, an enable to code 1 opens the settle switch about 1.2 us later, before ``ga`` has charged, and the current then recovers through the filter over 100 us with ``ready`` high.
+     - serious
+     - ``settle`` is asserted whenever the code is 0, set asynchronously by reset and by ``en`` low, as well as through every ramp and 10 cycles after it.
+     - The sequencer testbench and the ``poweron`` bench with a late reference, not built yet.
+   * - ``ready`` rises at the end of a ramp while the settle switch stays closed for 10 more cycles, so a host that stops ``clk`` on ``ready`` leaves the filter bypassed, about 480 pA/rtHz at 1 MHz.
+     - serious
+     - ``ready`` is asserted only when the sink is enabled, the code equals its target and ``settle`` has been released. ``clk`` may be stopped only after that.
+     - The sequencer testbench, not built yet.

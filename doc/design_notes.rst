@@ -1,0 +1,34 @@
+Design notes
+============
+
+Each entry is a failure met while the first circuit was built, with its cause and the fix now in the design or its benches. Figures come from the schematic unless an entry says otherwise.
+
+Steering latch stalled the operating point
+------------------------------------------
+
+The first make-before-break driver in ``penrill_steer`` was a cross-coupled pair of NAND gates. The dc solution of the core stalled with it, and a latch leaves the operating point with two candidates in any case. The latch was replaced by a delay gate (``sg13g2_dlygate4sd1_1``) with an OR gate for the on switch and a NAND gate for the off switch. Each switch then closes on the early edge of its drive and opens on the late one, so the pair overlaps for one delay and no state is stored.
+
+DNL deck failed on every run
+----------------------------
+
+The first ``dnl`` deck set each bit in ``.control`` with an expression of the form ``(code > 0)*level``. In an ngspice control line ``>`` redirects output, so every run stopped with an invalid right-hand side and gave no figure. The bits now come from sources in the circuit.
+
+DNL as a dc sweep needed gmin stepping at every point
+-----------------------------------------------------
+
+The second ``dnl`` deck swept the code in one dc analysis, with the bits from behavioural sources. Every one of the 32 points fell back to dynamic gmin stepping, about 550 Newton iterations a point, so a run took 50 to 75 s where 15 s is allowed. In a 30-sample run at tt one sample converged at code 10 to a wrong solution (1.68 mA where 2.54 mA belongs) and read 3.38 LSB. Runs with the filter resistor, the cascode, the level shifter and the range switch each replaced one at a time still stepped gmin at every point. The array with ideal drains converged directly, and adding the steering drivers brought the failures back. Between two codes the drivers' gate chains move by a whole supply, and the kit's compiled PSP model limits no junction voltage, so plain Newton cannot follow them. The deck is now one transient that counts through the codes with 1 ns edges and 0.2 us a code, with the settle switch closed as during a ramp. A run takes about 10 s, and the pin current moves by less than 0.001 LSB over the second half of each code.
+
+Single-point noise sweep
+------------------------
+
+``.noise`` with one frequency point leaves ``onoise_spectrum`` as a scalar, and indexing it is an error in ngspice. Each figure now comes from the first point of a two-point sweep, read in the plot that the sweep made.
+
+Gate leakage through the filter resistor
+----------------------------------------
+
+At tt the pin current read by a transient with the settle switch closed is 0.17% above the dc value with the switch open (7.973 mA against 7.960 mA at code 31). Gate and junction leakage on ``ga`` flows through the 1.18 MOhm filter resistor and lowers the array's gate voltage by about 0.2 mV. The ``fs`` bench keeps the switch open, as in operation, so this offset is in its figure, and a ratio such as DNL does not see it. It grows with temperature and must be rechecked when the filter resistance changes.
+
+Filter resistor sets the noise at 10 kHz
+----------------------------------------
+
+At tt the noise at 10 kHz is 1.32 nA/rtHz against the stretch line of 1 nA/rtHz. The per-device summary of ``.noise`` gives 0.40 nA/rtHz from each of the ten rppd strips, 0.28 nA/rtHz from the diode finger's flicker noise and 0.09 nA/rtHz from the reference, so the resistor's thermal noise sets it. The pole near 1.5 kHz lies too close to 10 kHz. The noise above the pole falls as the resistance grows only by its square root, and as the capacitance grows in proportion, so the fix is more cap_cmim area, or more resistance once the leakage offset above allows it. At 1 MHz the same run gives 33 pA/rtHz against the binding 100 pA/rtHz.
