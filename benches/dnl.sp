@@ -37,13 +37,16 @@ rsettle settleset settle 50
 
 * the figure is the static current at each code, not the path between codes, so the
 * truncation error control is relaxed (trtol, chgtol) and a point may take 30 iterations
-.option trtol=30 chgtol=1e-12 itl4=30
+.option trtol=30 chgtol=1e-12 itl4=30 rshunt=1e12
+* rshunt: 1 TOhm from every node to ground, 1 pA at 1 V against a 64 uA LSB. Without it,
+* 3 of 30 low-range samples at tt stopped with 'timestep too small' at node ref on a code
+* edge, and with 10 ns steps alone 1 of 60 still did; with both, all 60 ran through
 
 .control
 set wr_singlescale
 set wr_vecnames
 save i(vpin) v(on0) v(on1) v(on2) v(on3) v(on4)
-tran 1n 6.4u 0 20n
+tran 1n 6.4u 0 10n
 let ipin = -i(vpin)
 wrdata dnl_wave.txt ipin v(on0) v(on1) v(on2) v(on3) v(on4)
 .endc

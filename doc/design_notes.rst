@@ -32,3 +32,8 @@ Filter resistor sets the noise at 10 kHz
 ----------------------------------------
 
 At tt the noise at 10 kHz is 1.32 nA/rtHz against the stretch line of 1 nA/rtHz. The per-device summary of ``.noise`` gives 0.40 nA/rtHz from each of the ten rppd strips, 0.28 nA/rtHz from the diode finger's flicker noise and 0.09 nA/rtHz from the reference, so the resistor's thermal noise sets it. The pole near 1.5 kHz lies too close to 10 kHz. The noise above the pole falls as the resistance grows only by its square root, and as the capacitance grows in proportion, so the fix is more cap_cmim area, or more resistance once the leakage offset above allows it. At 1 MHz the same run gives 33 pA/rtHz against the binding 100 pA/rtHz.
+
+DNL transient stopped on some mismatch samples
+----------------------------------------------
+
+The first whole ``signoff run`` drew 30 mismatch samples in each range at tt. Three low-range samples stopped with 'timestep too small, trouble with node ref' on the code edge at 4.2 us, and gave no figure, so the DNL row was not measured. A cap of 10 ns on the time step ran those three but left one high-range sample stopping on the same edge; the default truncation tolerance still left two of 60. A 1 TOhm shunt from every node to ground (ngspice's ``rshunt``, 1 pA at 1 V against a 64 uA LSB) together with the 10 ns cap ran all 60 (``signoff sim signoff/penrill.toml dnl --corner tt --samples 30``), with the same DNL figures as the runs that had converged before. A copy of one failing run with the ten rppd strips replaced by plain resistors ran through, which points at the rppd model near zero voltage across the filter, but this was tried on one sample only and the cause is not settled.
