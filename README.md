@@ -33,7 +33,29 @@ Penrill is a 5-bit VCSEL bias-current sink for IHP SG13G2. It sinks up to 7.94 m
 
 ## Results
 
-RESULTS
+Signoff's `spec/table.md` from `signoff run signoff/penrill.toml`, run by `.ci/run` on a clean clone of commit e8a2b84 on 2026-12-25. Every figure comes from the schematic: the array is not drawn yet, so no row has run on an extracted layout. DNL is the worst of 30 fixed-seed mismatch samples in each range at tt; the other rows run at tt, ss_cold and ff_hot. The last line of that run was SIGNOFF OPEN, not SIGNOFF PASS: the model, the sequencer testbench, the reset test and the flow are not built yet, and `signoff/pending` lists them with every other open part. The two stretch rows that miss (noise at 10 kHz, tight compliance) gate nothing and are listed there too.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| High-range full-scale current at the pin at 2.0 V | at least 7.6224, at most 8.2576 | 7.8813 | mA | ff_hot high_range=1 | 7.8813 | 7.8974 | met on the schematic |
+| DNL, both ranges, fixed-seed mismatch | at most 0.5 | 0.0967 | LSB | tt high_range=0 sample 12 | 0.0055521 | 0.0967 | met on the schematic |
+| Full-scale current change, pin from 1.1 V to 3.0 V | at most 0.5 | 0.15136 | % | ff_hot high_range=0 | 0.020123 | 0.15136 | met on the schematic |
+| Output current noise at 1 MHz, high-range full scale | at most 100 | 38.401 | pA/rtHz | ff_hot | 30.752 | 38.401 | met on the schematic |
+| Enable to within 1% of the code-31 current, whole circuit | at most 10 | 6.4225 | us | ss_cold | 6.4221 | 6.4225 | met on the schematic |
+| Overshoot after enable, whole circuit | at most 1 | 0.87557 | % | ss_cold | 0.017589 | 0.87557 | met on the schematic |
+| Current from both supplies at code 31, clock running, pin current excluded | at most 400 | 205.26 | uA | tt | 205.26 | 205.26 | met on the schematic |
+| Model full-scale current against the transistors | at most 1 |  | % |  |  |  | not measured |
+| Whole circuit, code-31 current into the laser load | at least 7.6224, at most 8.2576 | 7.9074 | mA | ss_cold | 7.9074 | 7.9206 | met on the schematic |
+| Whole circuit, largest step error of the enable ramp | at most 0.5 | 0.034983 | LSB | tt | 0.034983 | 0.034983 | met on the schematic |
+| Self-checking sequencer testbench around the model, failures | at most 0 |  |  |  |  |  | not measured |
+| Icarus reset test, outputs unknown after reset | at most 0 |  |  |  |  |  | not measured |
+| Sequencer layout, violations after detailed routing | at most 0 |  |  |  |  |  | not measured |
+| Worst setup slack, slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| Worst hold slack, slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| Output current noise at 10 kHz, high-range full scale | at most 1000 | 1492.2 | pA/rtHz | ff_hot | 1133.2 | 1492.2 | missed on the schematic (stretch) |
+| Full-scale current change, pin from 1.1 V to 3.0 V | at most 0.1 | 0.15136 | % | ff_hot high_range=0 | 0.020123 | 0.15136 | missed on the schematic (stretch) |
+| Low-range full-scale current at the pin at 2.0 V | at least 1.90464, at most 2.06336 | 1.9797 | mA | ss_cold high_range=0 | 1.9797 | 1.9825 | met on the schematic |
+| A-SC over S-SC mirror output resistance, 64 uA, drain at 0.7 V | at least 4 | 5.1123 |  | ff_hot | 5.1123 | 9.6434 | met on the schematic |
 
 ## Use
 
