@@ -35,6 +35,5 @@ noise v(sensed) vpin lin 2 10k 20k 1
 setplot noise3
 let in_10khz_pa = 1e12*onoise_spectrum[0]
 print in_10khz_pa
-display
 .endc
 .end

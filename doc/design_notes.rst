@@ -16,7 +16,7 @@ The first ``dnl`` deck set each bit in ``.control`` with an expression of the fo
 DNL as a dc sweep needed gmin stepping at every point
 -----------------------------------------------------
 
-The second ``dnl`` deck swept the code in one dc analysis, with the bits from behavioural sources. Every one of the 32 points fell back to dynamic gmin stepping, about 550 Newton iterations a point, so a run took 50 to 75 s where 15 s is allowed. In a 30-sample run at tt one sample converged at code 10 to a wrong solution (1.68 mA where 2.54 mA belongs) and read 3.38 LSB. Runs with the filter resistor, the cascode, the level shifter and the range switch each replaced one at a time still stepped gmin at every point. The array with ideal drains converged directly, and adding the steering drivers brought the failures back. Between two codes the drivers' gate chains move by a whole supply, and the kit's compiled PSP model limits no junction voltage, so plain Newton cannot follow them. The deck is now one transient that counts through the codes with 1 ns edges and 0.2 us a code, with the settle switch closed as during a ramp. A run takes about 10 s, and the pin current moves by less than 0.001 LSB over the second half of each code.
+The second ``dnl`` deck swept the code in one dc analysis, with the bits from behavioural sources. Every one of the 32 points fell back to dynamic gmin stepping, about 550 Newton iterations a point, so a run took 50 to 75 s where 15 s is allowed. In a 30-sample ``signoff sim`` run of that deck at tt, one sample converged at code 10 to a wrong solution (1.68 mA where 2.54 mA belongs) and read 3.38 LSB. Runs with the filter resistor, the cascode, the level shifter and the range switch each replaced one at a time still stepped gmin at every point. The array with ideal drains converged directly, and adding the steering drivers brought the failures back. Between two codes the drivers' gate chains move by a whole supply, and the kit's compiled PSP model limits no junction voltage, so plain Newton cannot follow them. The deck is now one transient that counts through the codes with 1 ns edges and 0.2 us a code, with the settle switch closed as during a ramp. A run then took about 10 s, and the pin current moved by less than 0.001 LSB over the second half of each code. With the step cap and the shunt of the last note a run takes about 12 s (``signoff sim signoff/penrill.toml dnl --corner tt --samples 0 --at high_range=1``, schematic).
 
 Single-point noise sweep
 ------------------------
@@ -26,14 +26,19 @@ Single-point noise sweep
 Gate leakage through the filter resistor
 ----------------------------------------
 
-At tt the pin current read by a transient with the settle switch closed is 0.17% above the dc value with the switch open (7.973 mA against 7.960 mA at code 31). Gate and junction leakage on ``ga`` flows through the 1.18 MOhm filter resistor and lowers the array's gate voltage by about 0.2 mV. The ``fs`` bench keeps the switch open, as in operation, so this offset is in its figure, and a ratio such as DNL does not see it. It grows with temperature and must be rechecked when the filter resistance changes.
+At tt, without mismatch and with the pin at 2.0 V, the code-31 current read by the ``dnl`` transient with the settle switch closed is 0.17% above the ``fs`` dc value with the switch open: 7.9109 mA against 7.8974 mA (``signoff sim signoff/penrill.toml dnl --corner tt --samples 0 --at high_range=1``, and ``fs`` at tt in the whole CI run, both on the schematic). Gate and junction leakage on ``ga`` flows through the 1.18 MOhm filter resistor and lowers the array's gate voltage by about 0.2 mV. The ``fs`` bench keeps the switch open, as in operation, so this offset is in its figure, and a ratio such as DNL does not see it. It grows with temperature and must be rechecked when the filter resistance changes.
 
 Filter resistor sets the noise at 10 kHz
 ----------------------------------------
 
-At tt the noise at 10 kHz is 1.32 nA/rtHz against the stretch line of 1 nA/rtHz. The per-device summary of ``.noise`` gives 0.40 nA/rtHz from each of the ten rppd strips, 0.28 nA/rtHz from the diode finger's flicker noise and 0.09 nA/rtHz from the reference, so the resistor's thermal noise sets it. The pole near 1.5 kHz lies too close to 10 kHz. The noise above the pole falls as the resistance grows only by its square root, and as the capacitance grows in proportion, so the fix is more cap_cmim area, or more resistance once the leakage offset above allows it. At 1 MHz the same run gives 33 pA/rtHz against the binding 100 pA/rtHz.
+At tt the noise at 10 kHz is 1.32 nA/rtHz against the stretch line of 1 nA/rtHz (``signoff sim signoff/penrill.toml noise --corner tt``, schematic; the whole CI run gives 1.13 to 1.49 nA/rtHz over the three corners). The per-device summary that the deck's 10 kHz ``.noise`` prints gives 0.40 nA/rtHz from each of the ten rppd strips, 0.28 nA/rtHz from the diode finger's flicker noise and 0.09 nA/rtHz from the reference, so the resistor's thermal noise sets it. The pole near 1.5 kHz lies too close to 10 kHz. The noise above the pole falls as the resistance grows only by its square root, and as the capacitance grows in proportion, so the fix is more cap_cmim area, or more resistance once the leakage offset above allows it. At 1 MHz the same run gives 33 pA/rtHz against the binding 100 pA/rtHz.
 
 DNL transient stopped on some mismatch samples
 ----------------------------------------------
 
 The first whole ``signoff run`` drew 30 mismatch samples in each range at tt. Three low-range samples stopped with 'timestep too small, trouble with node ref' on the code edge at 4.2 us, and gave no figure, so the DNL row was not measured. A cap of 10 ns on the time step ran those three but left one high-range sample stopping on the same edge; the default truncation tolerance still left two of 60. A 1 TOhm shunt from every node to ground (ngspice's ``rshunt``, 1 pA at 1 V against a 64 uA LSB) together with the 10 ns cap ran all 60 (``signoff sim signoff/penrill.toml dnl --corner tt --samples 30``), with the same DNL figures as the runs that had converged before. A copy of one failing run with the ten rppd strips replaced by plain resistors ran through, which points at the rppd model near zero voltage across the filter, but this was tried on one sample only and the cause is not settled.
+
+Unit bench row without a core supply
+------------------------------------
+
+In the same first whole run the row ``asc_ro_ratio`` gave an error: its corners set ``vdd``, and the ``unit`` deck, which holds only the two mirrors with their input current and drain source, never uses it. The row now states that reason; the next whole CI run gave 6.68, 9.64 and 5.11 at tt, ss_cold and ff_hot.

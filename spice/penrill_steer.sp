@@ -9,6 +9,9 @@
 * carries 4.1 mA with about 0.65 V gate-source at ss_cold, which holds the unit drains 0.05 V
 * above the finger's knee. Both switches of a pair are equal, so a unit's drain voltage hardly
 * moves when it is steered.
+*
+* Each buffer's drive grows with the switch gate that it loads: buf_1 for the 14 and 28 um
+* gates of bits 0 and 1, then buf_2, buf_4 and buf_8 as the gate doubles.
 
 * bit 0, 1 unit
 xdelay0 on0_late on0 vdd vss sg13g2_dlygate4sd1_1
