@@ -14,6 +14,7 @@ module penrill_seq (
 );
 
   localparam logic [3:0] SettleCycles = 4'd10;
+  localparam logic [3:0] RangeCycles  = 4'd8;
 
   // en low stops the sink without a clock, so it clears the ramp together with reset
   logic clear_n;
@@ -49,10 +50,13 @@ module penrill_seq (
   logic [4:0] code_previous;
   logic [4:0] target;
   logic [4:0] target_next;
+  logic       code_settled;
+
+  assign code_settled = code_seen == code_previous;
 
   always_comb begin
     target_next = target;
-    if (code_seen == code_previous) target_next = code_seen;
+    if (code_settled) target_next = code_seen;
   end
 
   always_ff @(posedge clk or negedge rst_n) begin
@@ -73,14 +77,35 @@ module penrill_seq (
     end
   end
 
+  // a target taken since en was seen
+  logic taken;
+  logic taken_next;
+
+  assign taken_next = taken | (enable_seen & code_settled);
+
+  always_ff @(posedge clk or negedge clear_n) begin
+    if (!clear_n) taken <= 1'b0;
+    else taken <= taken_next;
+  end
+
   // ramp
+  // A range change while enabled ramps the code to 0, where the range register follows,
+  // and the code then waits at 0 until the diode gate has moved to the new range.
   logic       pace;
+  logic [3:0] range_hold;
+  logic       range_differs;
+  logic [4:0] goal;
+  logic       step;
   logic [4:0] on_next;
+
+  assign range_differs = low_range == range_seen;
+  assign goal          = range_differs || range_hold != 4'd0 ? 5'd0 : target_next;
+  assign step          = running && !pace && code_settled && on != goal;
 
   always_comb begin
     on_next = on;
-    if (running && !pace && on != target) begin
-      if (target > on) on_next = on + 5'd1;
+    if (step) begin
+      if (goal > on) on_next = on + 5'd1;
       else on_next = on - 5'd1;
     end
   end
@@ -88,17 +113,26 @@ module penrill_seq (
   // range register
   // loading it on the edge that steps out of code 0 would switch the range under the first unit
   always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n) low_range <= 1'b1;
-    else if (on == 5'd0 && on_next == 5'd0) low_range <= ~range_seen;
+    if (!rst_n) begin
+      low_range  <= 1'b1;
+      range_hold <= 4'd0;
+    end else if (on == 5'd0 && on_next == 5'd0 && range_differs) begin
+      low_range  <= ~range_seen;
+      range_hold <= RangeCycles;
+    end else if (range_hold != 4'd0) begin
+      range_hold <= range_hold - 4'd1;
+    end
   end
 
   // settle window
   logic [3:0] settle_count;
   logic       busy;
   logic       settle_next;
+  logic       idle_next;
 
-  assign busy        = (on_next == 5'd0) || (on_next != target_next);
+  assign busy        = (on_next == 5'd0) || (on_next != target_next) || range_differs || (range_hold != 4'd0);
   assign settle_next = busy || (settle_count != 4'd0);
+  assign idle_next   = (target_next == 5'd0) && (on_next == 5'd0) && !range_differs && (range_hold == 4'd0);
 
   always_ff @(posedge clk or negedge clear_n) begin
     if (!clear_n) begin
@@ -115,7 +149,7 @@ module penrill_seq (
       if (busy) settle_count <= SettleCycles;
       else if (settle_count != 4'd0) settle_count <= settle_count - 4'd1;
       settle <= settle_next;
-      ready  <= enable_seen & ~settle_next;
+      ready  <= enable_seen & taken_next & (idle_next | ~settle_next);
     end
   end
 
