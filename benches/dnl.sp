@@ -30,17 +30,18 @@ vcas cas 0 pwl(0 0 {tcode-tedge/2} 0 {tcode+tedge/2} {vdd})
 rcas cas cas_en 50
 vrange range 0 {(1-high_range)*vdd}
 rrange range low_range 50
-* settle held closed, as through a ramp: ga then recovers from each step in about 0.15 us,
-* and a static step does not depend on it, since no dc current flows in the filter's resistor
+* settle held closed, as through a ramp, so ga recovers from each step in about 0.15 us.
+* The leakage current on ga then flows through the closed switch and not the filter resistor,
+* so these currents sit a little above the ones with the switch open, by the same share at
+* every code; a ratio such as DNL does not see it.
 vsettle settleset 0 {vdd}
 rsettle settleset settle 50
 
-* the figure is the static current at each code, not the path between codes, so the
-* truncation error control is relaxed (trtol, chgtol) and a point may take 30 iterations
-.option trtol=30 chgtol=1e-12 itl4=30 rshunt=1e12
-* rshunt: 1 TOhm from every node to ground, 1 pA at 1 V against a 64 uA LSB. Without it,
-* 3 of 30 low-range samples at tt stopped with 'timestep too small' at node ref on a code
-* edge, and with 10 ns steps alone 1 of 60 still did; with both, all 60 ran through
+* default truncation control with a 10 ns step cap. The relaxed trtol=30 and chgtol=1e-12 of
+* the first deck let the step stay at the cap across the cascode's turn-on at the first code,
+* where vc and the unit drains swing by half a volt in 20 ns, and some mismatch samples then
+* stopped with 'timestep too small'.
+.option itl4=30
 
 .control
 set wr_singlescale
