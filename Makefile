@@ -2,7 +2,7 @@ SHELL := /bin/bash
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all build array seq signoff pytest test clean
+.PHONY: all build array seq signoff pytest test crossings clean
 
 all: build
 	signoff sim signoff/penrill.toml enable --corner tt
@@ -25,6 +25,9 @@ pytest:
 	$(PYTHON) -m pytest -q tests
 
 test: signoff pytest
+
+crossings: build
+	bash scripts/crossings.sh 2>&1 | tee build/crossings.txt; exit $${PIPESTATUS[0]}
 
 clean:
 	rm -rf build spec
