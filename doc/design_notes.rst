@@ -38,7 +38,7 @@ DNL transient stopped on some mismatch samples
 
 The first whole ``signoff run`` drew 30 mismatch samples in each range at tt. Three low-range samples stopped with 'timestep too small, trouble with node ref' on a code edge and gave no figure, so the DNL row was not measured. A 10 ns cap on the time step together with a 1 TOhm shunt from every node to ground (ngspice's ``rshunt``) then ran all 60 at tt, and a plain resistor in place of the rppd strips ran one failing sample through, which pointed at the rppd model.
 
-Neither was the cause. With 30 low-range samples at ss_cold the shunted deck still lost samples 12 and 21, and without the shunt it lost three (sample 5 among them) at 0.25 us, just after the first code, where the cascode turns on and ``vc`` and the unit drains swing by about half a volt in 20 ns. The log of sample 5 shows the solver taking 10 ns steps straight across that edge: the deck had relaxed the truncation control (``trtol=30``, ``chgtol=1e-12``), so the step stayed at the cap and Newton then failed to converge from a stale prediction. A dc sweep of one filter strip through zero volts gives a smooth conductance, so the rppd model is not at fault. With ngspice's default truncation control the same sample takes 1 to 2 ns steps across the edge, and all 30 low-range samples at ss_cold ran (``signoff sim signoff/penrill.toml dnl --corner ss_cold --samples 30 --at high_range=0``, schematic of the first circuit: 0.011 to 0.103 LSB, worst sample 12). The shunt and the relaxed tolerances are gone. A run now takes about 30 s of CPU instead of 13 s, above the 15 s that the CPU budget allowed for this deck, which one CI pass pays 60 times at tt.
+Neither was the cause. In the review's runs on the schematic of 2521f37, the shunted deck still lost low-range samples 12 and 21 at ss_cold. Without the shunt (``signoff sim signoff/penrill.toml dnl --corner ss_cold --samples 30 --at high_range=0``) it lost three samples, sample 5 among them, at 0.25 us, just after the first code, where the cascode turns on and ``vc`` and the unit drains swing by about half a volt in 20 ns. The log of sample 5 shows the solver taking 10 ns steps straight across that edge: the deck had relaxed the truncation control (``trtol=30``, ``chgtol=1e-12``), so the step stayed at the cap and Newton then failed to converge from a stale prediction. A dc sweep of one filter strip through zero volts gives a smooth conductance, so the rppd model is not at fault. With ngspice's default truncation control the same sample takes 1 to 2 ns steps across the edge, and all 30 low-range samples at ss_cold ran (``signoff sim signoff/penrill.toml dnl --corner ss_cold --samples 30 --at high_range=0``, schematic of the first circuit: 0.011 to 0.103 LSB, worst sample 12). The shunt and the relaxed tolerances are gone. A run now takes about 30 s of CPU instead of 13 s, above the 15 s that the CPU budget allowed for this deck, which one CI pass pays 60 times at tt.
 
 Unit bench row without a core supply
 ------------------------------------
