@@ -2,7 +2,7 @@ SHELL := /bin/bash
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all build array seq signoff pytest test clean
+.PHONY: all build array seq signoff pytest test clean tail
 
 all: build
 	signoff sim signoff/penrill.toml enable --corner tt
@@ -28,3 +28,7 @@ test: signoff pytest
 
 clean:
 	rm -rf build spec
+
+# tail of the code-31 current after the settle switch opens, about 300 us a corner, outside CI
+tail: build
+	for corner in tt ss_cold ss_hot ff_hot; do signoff sim signoff/penrill.toml tail --corner $$corner || exit 1; done

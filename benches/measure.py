@@ -196,7 +196,178 @@ def enable_figures(folder):
     }
 
 
-FIGURES = {"fs": fs_figures, "dnl": dnl_figures, "enable": enable_figures}
+def last_rising_edge(times, values, level):
+    edges = [times[left] + (level - values[left]) * (times[left + 1] - times[left]) / (values[left + 1] - values[left])
+             for left in range(len(times) - 1) if values[left] < level <= values[left + 1]]
+    if not edges:
+        raise MeasureError(f"the signal never rises through {level:g}")
+    return edges[-1]
+
+
+def tail(times, amps, start, window):
+    """Peak above and drift of a settling waveform after start, in percent of its settled value.
+
+    The settled value is the mean over the last window; the drift is the change across the window before it."""
+    stop = times[-1]
+    if not times[0] <= start < stop - 2 * window:
+        raise MeasureError(f"the run ends {stop - start:g} s after {start:g} s, under two windows of {window:g} s")
+    settled = average(times, amps, stop - window, stop)
+    if settled <= 0:
+        raise MeasureError(f"the settled current is {settled:g}, not a sink")
+    peak = max(amp for time, amp in zip(times, amps) if time >= start)
+    earlier = average(times, amps, stop - 2 * window, stop - window)
+    return {
+        "tail_pct": 100.0 * (peak - settled) / settled,
+        "drift_pct": 100.0 * (settled - earlier) / settled,
+        "settled_ma": 1e3 * settled,
+    }
+
+
+def tail_figures(folder):
+    wave = read_table(Path(folder) / "tail_wave.txt")
+    times, amps = column(wave, "time"), column(wave, "ipin")
+    vdd = corner_vdd()
+    ready = rising_edge(times, column(wave, "v(ready)"), vdd / 2)
+    clock_stop = last_rising_edge(times, column(wave, "v(clk)"), vdd / 2)
+    if clock_stop < ready:
+        raise MeasureError(f"the clock stopped at {clock_stop:g} s, before ready at {ready:g} s")
+    figures = tail(times, amps, ready, 20e-6)
+
+    # gate voltage just before the settle switch opens, against its kick and its settled value
+    gate = column(wave, "v(xdut.xcore.ga)")
+    closed = interpolate(times, gate, ready - 50e-9)
+    figures["ga_kick_mv"] = 1e3 * (max(value for time, value in zip(times, gate) if time >= ready) - closed)
+    figures["ga_leak_mv"] = 1e3 * (average(times, gate, times[-1] - 20e-6, times[-1]) - closed)
+    figures["ready_us"] = 1e6 * ready
+    return figures
+
+
+def read_raw(path):
+    """Vectors of an ascii ngspice raw file with one real plot, by name."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such raw file")
+    lines = path.read_text().splitlines()
+    header = {}
+    names = []
+    for number, line in enumerate(lines):
+        if line.startswith("Values:"):
+            body = lines[number + 1:]
+            break
+        if line.startswith("\t") and "No. Variables" in header:
+            words = line.split()
+            if len(words) < 3:
+                raise MeasureError(f"{path}:{number + 1}: garbled variable line")
+            names.append(words[1])
+        elif ":" in line:
+            key, _, value = line.partition(":")
+            header[key.strip()] = value.strip()
+    else:
+        raise MeasureError(f"{path}: no values, so not an ascii raw file")
+    try:
+        count, points = int(header["No. Variables"]), int(header["No. Points"])
+    except (KeyError, ValueError):
+        raise MeasureError(f"{path}: no variable or point count") from None
+    if len(names) != count or points < 1:
+        raise MeasureError(f"{path}: {len(names)} names under a count of {count}, {points} points")
+    words = " ".join(body).split()
+    if len(words) != points * (count + 1):
+        raise MeasureError(f"{path}: {len(words)} words where {points} points of {count} values belong")
+    vectors = {name: [] for name in names}
+    for point in range(points):
+        row = words[point * (count + 1):(point + 1) * (count + 1)]
+        if row[0] != str(point):
+            raise MeasureError(f"{path}: point {point} is numbered {row[0]}")
+        for name, word in zip(names, row[1:]):
+            try:
+                value = float(word)
+            except ValueError:
+                raise MeasureError(f"{path}: '{word}' is not a number") from None
+            if not math.isfinite(value):
+                raise MeasureError(f"{path}: {name} is {word}")
+            vectors[name].append(value)
+    return vectors
+
+
+def transistors(listing):
+    """Every PSP instance of an expanded ngspice listing, as name: (model, drain, gate, source, bulk)."""
+    found = {}
+    for line in Path(listing).read_text().splitlines() if Path(listing).is_file() else []:
+        words = line.split()
+        if len(words) < 8 or words[1] != ":" or not words[2].startswith("n."):
+            continue
+        model = words[7].rpartition(":")[2]
+        if "_psp" not in model:
+            continue
+        found[words[2]] = (model, *words[3:7])
+    if not found:
+        raise MeasureError(f"{listing}: no transistor found")
+    return found
+
+
+def node_voltage(vectors, node):
+    if node == "0":
+        return None
+    name = f"v({node})"
+    if name not in vectors:
+        raise MeasureError(f"node {node} is not in the results")
+    return vectors[name]
+
+
+def terminal_voltages(devices, vectors):
+    """Largest voltage across any two terminals of each device, over every point."""
+    internal = {name[2:].partition("#")[0] for name in vectors if name.endswith("#noi)")}
+    missing = internal - set(devices)
+    if missing:
+        raise MeasureError(f"{len(missing)} transistors of the results are not in the listing, {sorted(missing)[0]} first")
+    points = len(next(iter(vectors.values())))
+    largest = {}
+    for device, (_, *terminals) in devices.items():
+        waves = [node_voltage(vectors, node) or [0.0] * points for node in terminals]
+        largest[device] = max(abs(first[index] - second[index])
+                              for number, first in enumerate(waves) for second in waves[number + 1:]
+                              for index in range(points))
+    return largest
+
+
+STRESS_CASES = ("code0", "code1_high", "code1_low", "code31_high", "code31_low", "unpowered")
+
+
+def stress_figures(folder):
+    folder = Path(folder)
+    devices = transistors(folder / "stress_listing.txt")
+    cascode = [name for name in devices if ".xcascode.xcas." in name]
+    if len(cascode) != 1:
+        raise MeasureError(f"{len(cascode)} output cascodes in the listing, not one")
+    thin = {name for name, (model, *_) in devices.items() if "_lv_" in model}
+    if not thin:
+        raise MeasureError("no sg13_lv transistor in the listing")
+    worst = {"lv": (0.0, "", ""), "hv": (0.0, "", "")}
+    figures = {"lv_max_v": 0.0, "cascode_gate_v": 0.0, "cascode_vds_v": 0.0, "hv_max_v": 0.0,
+               "vc_code1_v": 0.0, "pin_leak_ua": 0.0, "vdd_current_ua": 0.0}
+    for case in STRESS_CASES:
+        vectors = read_raw(folder / f"stress_{case}.raw")
+        for device, volts in terminal_voltages(devices, vectors).items():
+            kind = "lv" if device in thin else "hv"
+            if volts > worst[kind][0]:
+                worst[kind] = (volts, device, case)
+        drain, gate, source = (node_voltage(vectors, node) for node in devices[cascode[0]][1:4])
+        figures["cascode_gate_v"] = max(figures["cascode_gate_v"], *(abs(g - other) for g, d, s in zip(gate, drain, source) for other in (d, s)))
+        figures["cascode_vds_v"] = max(figures["cascode_vds_v"], *(abs(d - s) for d, s in zip(drain, source)))
+        if case.startswith("code1"):
+            figures["vc_code1_v"] = max(figures["vc_code1_v"], *node_voltage(vectors, "xdut.vc"))
+        if case in ("code0", "unpowered"):
+            figures["pin_leak_ua"] = max(figures["pin_leak_ua"], *(1e6 * abs(amp) for amp in column(vectors, "i(vpin)")))
+        if case == "unpowered":
+            figures["vdd_current_ua"] = max(1e6 * abs(amp) for amp in column(vectors, "i(vdd)"))
+    figures["lv_max_v"], figures["hv_max_v"] = worst["lv"][0], worst["hv"][0]
+    for kind, (volts, device, case) in worst.items():
+        print(f"largest {kind} voltage: {volts:.4f} V across {device} in case {case}")
+    figures["lv_devices"] = len(thin)
+    return figures
+
+
+FIGURES = {"fs": fs_figures, "dnl": dnl_figures, "enable": enable_figures, "tail": tail_figures, "stress": stress_figures}
 
 
 def main(arguments):

@@ -213,3 +213,191 @@ def test_logic_threshold_needs_the_corner_supply(monkeypatch):
         measure.corner_vdd()
     monkeypatch.setenv("SIGNOFF_VDD", "1.08")
     assert measure.corner_vdd() == pytest.approx(1.08)
+
+
+# tail
+
+def decay(times, start, final, step, tau):
+    import math
+    return [final * (1 + step * math.exp(-(time - start) / tau)) if time >= start else final for time in times]
+
+
+def test_tail_of_a_known_decay():
+    times = ramp(0.0, 300e-6, 30001)
+    figures = measure.tail(times, decay(times, 10e-6, 8e-3, 0.002, 20e-6), 10e-6, 20e-6)
+    assert figures["tail_pct"] == pytest.approx(0.2, rel=1e-3)
+    assert figures["settled_ma"] == pytest.approx(8.0, rel=1e-6)
+    doubled = measure.tail(times, decay(times, 10e-6, 8e-3, 0.004, 20e-6), 10e-6, 20e-6)
+    assert doubled["tail_pct"] == pytest.approx(0.4, rel=1e-3)
+
+
+def test_tail_drift_has_the_sign_of_the_change():
+    times = ramp(0.0, 300e-6, 30001)
+    falling = measure.tail(times, decay(times, 10e-6, 8e-3, 0.002, 100e-6), 10e-6, 20e-6)
+    rising = measure.tail(times, decay(times, 10e-6, 8e-3, -0.002, 100e-6), 10e-6, 20e-6)
+    # mean of 0.2% e^(-t/100us) over 240 to 260 us, less the mean over 260 to 280 us
+    import math
+    step = 0.2 * 100 / 20 * (math.exp(-2.5) - math.exp(-2.7)) * (1 - math.exp(-0.2))
+    assert falling["drift_pct"] == pytest.approx(-step, rel=2e-2)
+    assert rising["drift_pct"] == pytest.approx(step, rel=2e-2)
+    assert rising["tail_pct"] == pytest.approx(0.0, abs=2e-3)
+
+
+def test_tail_needs_two_windows_after_the_start():
+    times = ramp(0.0, 50e-6, 501)
+    with pytest.raises(measure.MeasureError):
+        measure.tail(times, [8e-3] * 501, 20e-6, 20e-6)
+
+
+def test_last_rising_edge_is_the_last():
+    times = ramp(0.0, 6.0, 7)
+    assert measure.last_rising_edge(times, [0.0, 1.0, 0.0, 1.0, 1.0, 0.0, 0.0], 0.5) == pytest.approx(2.5)
+    with pytest.raises(measure.MeasureError):
+        measure.last_rising_edge(times, [1.0, 0.0, 0.0, 0.0, 0.0, 0.0, 0.0], 0.5)
+
+
+def test_tail_fails_when_the_clock_stops_before_ready(tmp_path, monkeypatch):
+    times = ramp(0.0, 300e-6, 3001)
+    clock = [1.2 if 1e-6 < time < 2e-6 else 0.0 for time in times]
+    ready = [1.2 if time > 8e-6 else 0.0 for time in times]
+    rows = ["time ipin v(clk) v(ready) v(xdut.xcore.ga)"]
+    rows += [f"{time:.9e} 8e-3 {c} {r} 0.87" for time, c, r in zip(times, clock, ready)]
+    write(tmp_path / "tail_wave.txt", "\n".join(rows) + "\n")
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    with pytest.raises(measure.MeasureError):
+        measure.tail_figures(tmp_path)
+
+
+# stress
+
+def write_raw(path, vectors):
+    names = list(vectors)
+    points = len(vectors[names[0]])
+    lines = ["Title: test", "Plotname: DC transfer characteristic", "Flags: real",
+             f"No. Variables: {len(names)}", f"No. Points: {points}", "Variables:"]
+    lines += [f"\t{number}\t{name}\t{'current' if name.startswith('i(') else 'voltage'}" for number, name in enumerate(names)]
+    lines.append("Values:")
+    for point in range(points):
+        lines.append(f" {point}\t{vectors[names[0]][point]:.15e}")
+        lines += [f"\t{vectors[name][point]:.15e}" for name in names[1:]]
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+LISTING = """\t* stress
+   12 : .model xdut.xsw:sg13g2_lv_nmos_psp psp103va type=+1
+   40 : n.xdut.xsw.nsg13_lv_nmos xdut.d vdd xdut.s 0 xdut.xsw:sg13g2_lv_nmos_psp w= 1e-06
+   41 : n.xdut.xinv.xp0.nsg13_lv_pmos xdut.s xdut.d vdd vdd xdut.xinv.xp0:sg13g2_lv_pmos_psp w= 1e-06
+   52 : n.xdut.xcascode.xcas.nsg13_hv_nmos pin xdut.xcascode.vcas xdut.vc 0 xdut.xcascode.xcas:sg13g2_hv_nmos_psp w= 1e-06
+   60 : n.xdut.xfilter.xr0.nr1 ref 0 xdut.r1 xdut.xfilter.xr0.dt xdut.xfilter.xr0:res_rppd l= 2e-04
+"""
+
+
+def stress_vectors(d, s, vc=0.5, vcas=1.6, ivdd=0.0, ipin=-1e-9):
+    pin = [1.1, 2.35, 3.6]
+    return {
+        "v(v-sweep)": pin, "v(pin)": pin, "v(vdd)": [1.2] * 3, "v(xdut.d)": d, "v(xdut.s)": s,
+        "v(xdut.vc)": [vc] * 3, "v(xdut.xcascode.vcas)": [vcas] * 3,
+        "v(n.xdut.xsw.nsg13_lv_nmos#noi)": [0.0] * 3, "v(n.xdut.xinv.xp0.nsg13_lv_pmos#noi)": [0.0] * 3,
+        "v(n.xdut.xcascode.xcas.nsg13_hv_nmos#noi)": [0.0] * 3,
+        "i(vdd)": [ivdd] * 3, "i(vpin)": [ipin] * 3,
+    }
+
+
+def stress_folder(folder, worst_case="code31_high", d=(0.2, 0.3, 1.25), s=(0.1, 0.1, 0.1)):
+    folder.mkdir(exist_ok=True)
+    write(folder / "stress_listing.txt", LISTING)
+    for case in measure.STRESS_CASES:
+        if case == worst_case:
+            vectors = stress_vectors(list(d), list(s))
+        else:
+            vectors = stress_vectors([0.5] * 3, [0.4] * 3)
+        if case.startswith("code1"):
+            vectors["v(xdut.vc)"] = [1.0, 1.1, 1.2 if case == "code1_low" else 0.9]
+        if case == "unpowered":
+            vectors["i(vdd)"] = [0.0, -3e-8, 2e-8]
+            vectors["i(vpin)"] = [0.0, 0.0, -4e-7]
+        write_raw(folder / f"stress_{case}.raw", vectors)
+    return folder
+
+
+def test_raw_reads_known_vectors(tmp_path):
+    vectors = measure.read_raw(write_raw(tmp_path / "a.raw", {"v(a)": [1.0, 2.0], "i(v1)": [-1e-6, 3e-6]}))
+    assert vectors["v(a)"] == [1.0, 2.0]
+    assert vectors["i(v1)"] == [-1e-6, 3e-6]
+
+
+def test_garbled_raw_fails(tmp_path):
+    path = write_raw(tmp_path / "a.raw", {"v(a)": [1.0, 2.0], "v(b)": [0.0, 0.5]})
+    with pytest.raises(measure.MeasureError):
+        measure.read_raw(tmp_path / "absent.raw")
+    text = path.read_text()
+    write(path, text.rsplit("\n", 2)[0] + "\n")
+    with pytest.raises(measure.MeasureError):
+        measure.read_raw(path)
+    write(path, text.replace("No. Points: 2", "No. Points: 3"))
+    with pytest.raises(measure.MeasureError):
+        measure.read_raw(path)
+    write(path, text.replace("5.000000000000000e-01", "x"))
+    with pytest.raises(measure.MeasureError):
+        measure.read_raw(path)
+
+
+def test_listing_gives_every_transistor_and_no_resistor(tmp_path):
+    devices = measure.transistors(write(tmp_path / "l.txt", LISTING))
+    assert set(devices) == {"n.xdut.xsw.nsg13_lv_nmos", "n.xdut.xinv.xp0.nsg13_lv_pmos", "n.xdut.xcascode.xcas.nsg13_hv_nmos"}
+    assert devices["n.xdut.xsw.nsg13_lv_nmos"] == ("sg13g2_lv_nmos_psp", "xdut.d", "vdd", "xdut.s", "0")
+    with pytest.raises(measure.MeasureError):
+        measure.transistors(write(tmp_path / "empty.txt", "\t* nothing\n"))
+
+
+def test_terminal_voltages_pick_the_worst_pair():
+    devices = {
+        "n.a": ("sg13g2_lv_nmos_psp", "d", "g", "s", "0"),
+        "n.b": ("sg13g2_lv_nmos_psp", "s", "d", "g", "0"),
+    }
+    vectors = {"v(d)": [0.2, 1.3], "v(g)": [1.0, 1.0], "v(s)": [0.0, -0.1],
+               "v(n.a#noi)": [0.0, 0.0], "v(n.b#noi)": [0.0, 0.0]}
+    largest = measure.terminal_voltages(devices, vectors)
+    assert largest["n.a"] == pytest.approx(1.4)
+    assert largest["n.b"] == pytest.approx(1.4)
+
+
+def test_an_unresolved_terminal_fails():
+    devices = {"n.a": ("sg13g2_lv_nmos_psp", "d", "g", "nowhere", "0")}
+    with pytest.raises(measure.MeasureError):
+        measure.terminal_voltages(devices, {"v(d)": [0.0], "v(g)": [1.0], "v(n.a#noi)": [0.0]})
+
+
+def test_a_transistor_missing_from_the_listing_fails():
+    devices = {"n.a": ("sg13g2_lv_nmos_psp", "d", "g", "d", "0")}
+    vectors = {"v(d)": [0.0], "v(g)": [1.0], "v(n.a#noi)": [0.0], "v(n.b#noi)": [0.0]}
+    with pytest.raises(measure.MeasureError):
+        measure.terminal_voltages(devices, vectors)
+
+
+def test_stress_figures_of_known_cases(tmp_path):
+    figures = measure.stress_figures(stress_folder(tmp_path))
+    # the switch's drain at 1.25 V over its bulk at 0 V, in the worst case only
+    assert figures["lv_max_v"] == pytest.approx(1.25)
+    assert figures["lv_devices"] == 2
+    # pin at 3.6 V over vc at 0.5 V, and vcas at 1.6 V over vc
+    assert figures["cascode_vds_v"] == pytest.approx(3.1)
+    assert figures["cascode_gate_v"] == pytest.approx(2.0)
+    assert figures["vc_code1_v"] == pytest.approx(1.2)
+    assert figures["vdd_current_ua"] == pytest.approx(0.03)
+    assert figures["pin_leak_ua"] == pytest.approx(0.4)
+
+
+def test_stress_worst_does_not_depend_on_the_case_order(tmp_path):
+    first = measure.stress_figures(stress_folder(tmp_path / "first", "code0", d=(1.25, 0.3, 0.2)))
+    last = measure.stress_figures(stress_folder(tmp_path / "last", "unpowered", d=(0.2, 0.3, 1.25)))
+    assert first["lv_max_v"] == pytest.approx(1.25)
+    assert last["lv_max_v"] == pytest.approx(1.25)
+
+
+def test_stress_fails_on_a_missing_case(tmp_path):
+    folder = stress_folder(tmp_path)
+    (folder / "stress_code1_low.raw").unlink()
+    with pytest.raises(measure.MeasureError):
+        measure.stress_figures(folder)
