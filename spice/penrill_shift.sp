@@ -18,5 +18,12 @@ xtrickle absent vss vddio vddio sg13_hv_pmos w=0.3u l=20u
 xsense absent vdd vss vss sg13_hv_nmos w=2u l=0.45u
 xforce cas_on absent vss vss sg13_hv_nmos w=2u l=0.45u
 
+* power-up hold
+* cas_off follows vddio from 0 V through this cmim, so the pull-down on vcas turns on
+* gradually while vddio ramps. Without it the latch snapped near 0.8 V of vddio and
+* pulled vcas down from 0.14 V within 30 ns, which put 1.5 uA into the pin through the
+* cascode's gate-drain capacitance (tt, vddio first).
+xhold vddio cas_off cap_cmim w=8u l=8u
+
 xc_out cas_off vss cparasitic c=20f
 .ends penrill_shift
