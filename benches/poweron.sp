@@ -1,8 +1,9 @@
 poweron: pin current and cascode gate while the supplies and the reference come up, sink disabled
 .include ../spice/penrill_core.sp
 .include vcsel.sp
-* sequence 0: vdd, then vddio with the reference; 1: vddio with the reference, then vdd;
-* 2: vdd, then vddio, then the reference 40 us later
+* sequence 0 brings up vdd, then vddio with the reference
+* sequence 1 brings up vddio with the reference, then vdd
+* sequence 2 brings up vdd, then vddio, and the reference 40 us after vddio
 .param sequence=0
 .param ramp=20u
 .param vdd_start={sequence == 1 ? 40u : 0}

@@ -2,16 +2,16 @@
 .subckt penrill_filter gr ga settle vdd vss
 
 * rppd, four 230 um strips in series
-* 0.47 MOhm typical. The lv gates of the unit fingers leak about 0.65 nA out of ga at ff_hot, and
-* this resistance keeps the drop that the leakage leaves on ga near 0.3 mV once the settle switch opens.
+* 0.47 MOhm typical. The lv gates of the unit fingers leak about 0.6 nA out of ga at ff_hot,
+* which leaves 0.24 mV across this resistance once the settle switch opens.
 xr0 gr r1 vss rppd w=0.5u l=230u b=0
 xr1 r1 r2 vss rppd w=0.5u l=230u b=0
 xr2 r2 r3 vss rppd w=0.5u l=230u b=0
 xr3 r3 ga vss rppd w=0.5u l=230u b=0
 
 * cmim, thirteen 70 um squares, 96 pF
-* C times the square root of R is kept from the 1.18 MOhm and 59 pF filter, so the resistor's
-* noise at the pin at 1 MHz does not grow
+* C times the square root of R stays near that of the 1.18 MOhm and 59 pF filter, which
+* holds the resistor's noise at the pin at 1 MHz
 xc0 ga vss cap_cmim w=70u l=70u
 xc1 ga vss cap_cmim w=70u l=70u
 xc2 ga vss cap_cmim w=70u l=70u
