@@ -207,7 +207,7 @@ def last_rising_edge(times, values, level):
 def tail(times, amps, start, window):
     """Peak above and drift of a settling waveform after start, in percent of its settled value.
 
-    The settled value is the mean over the last window; the drift is the change across the window before it."""
+    The settled value is the mean over the last window. The drift is its change from the window before."""
     stop = times[-1]
     if not times[0] <= start < stop - 2 * window:
         raise MeasureError(f"the run ends {stop - start:g} s after {start:g} s, under two windows of {window:g} s")
@@ -291,8 +291,10 @@ def read_raw(path):
 
 def transistors(listing):
     """Every PSP instance of an expanded ngspice listing, as name: (model, drain, gate, source, bulk)."""
+    if not Path(listing).is_file():
+        raise MeasureError(f"{listing}: no such listing")
     found = {}
-    for line in Path(listing).read_text().splitlines() if Path(listing).is_file() else []:
+    for line in Path(listing).read_text().splitlines():
         words = line.split()
         if len(words) < 8 or words[1] != ":" or not words[2].startswith("n."):
             continue
@@ -307,7 +309,7 @@ def transistors(listing):
 
 def node_voltage(vectors, node):
     if node == "0":
-        return None
+        return [0.0] * len(next(iter(vectors.values())))
     name = f"v({node})"
     if name not in vectors:
         raise MeasureError(f"node {node} is not in the results")
@@ -320,13 +322,12 @@ def terminal_voltages(devices, vectors):
     missing = internal - set(devices)
     if missing:
         raise MeasureError(f"{len(missing)} transistors of the results are not in the listing, {sorted(missing)[0]} first")
-    points = len(next(iter(vectors.values())))
     largest = {}
     for device, (_, *terminals) in devices.items():
-        waves = [node_voltage(vectors, node) or [0.0] * points for node in terminals]
+        waves = [node_voltage(vectors, node) for node in terminals]
         largest[device] = max(abs(first[index] - second[index])
                               for number, first in enumerate(waves) for second in waves[number + 1:]
-                              for index in range(points))
+                              for index in range(len(first)))
     return largest
 
 

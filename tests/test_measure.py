@@ -349,6 +349,8 @@ def test_listing_gives_every_transistor_and_no_resistor(tmp_path):
     assert devices["n.xdut.xsw.nsg13_lv_nmos"] == ("sg13g2_lv_nmos_psp", "xdut.d", "vdd", "xdut.s", "0")
     with pytest.raises(measure.MeasureError):
         measure.transistors(write(tmp_path / "empty.txt", "\t* nothing\n"))
+    with pytest.raises(measure.MeasureError):
+        measure.transistors(tmp_path / "absent.txt")
 
 
 def test_terminal_voltages_pick_the_worst_pair():
