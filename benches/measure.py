@@ -344,7 +344,7 @@ def stress_figures(folder):
     if not thin:
         raise MeasureError("no sg13_lv transistor in the listing")
     worst = {"lv": (0.0, "", ""), "hv": (0.0, "", "")}
-    figures = {"lv_max_v": 0.0, "cascode_gate_v": 0.0, "cascode_vds_v": 0.0, "hv_max_v": 0.0,
+    figures = {"lv_max_v": 0.0, "cascode_vgs_v": 0.0, "cascode_vgd_v": 0.0, "cascode_vds_v": 0.0, "hv_max_v": 0.0,
                "vc_code1_v": 0.0, "pin_leak_ua": 0.0, "vdd_current_ua": 0.0}
     for case in STRESS_CASES:
         vectors = read_raw(folder / f"stress_{case}.raw")
@@ -353,7 +353,8 @@ def stress_figures(folder):
             if volts > worst[kind][0]:
                 worst[kind] = (volts, device, case)
         drain, gate, source = (node_voltage(vectors, node) for node in devices[cascode[0]][1:4])
-        figures["cascode_gate_v"] = max(figures["cascode_gate_v"], *(abs(g - other) for g, d, s in zip(gate, drain, source) for other in (d, s)))
+        figures["cascode_vgs_v"] = max(figures["cascode_vgs_v"], *(abs(g - s) for g, s in zip(gate, source)))
+        figures["cascode_vgd_v"] = max(figures["cascode_vgd_v"], *(abs(g - d) for g, d in zip(gate, drain)))
         figures["cascode_vds_v"] = max(figures["cascode_vds_v"], *(abs(d - s) for d, s in zip(drain, source)))
         if case.startswith("code1"):
             figures["vc_code1_v"] = max(figures["vc_code1_v"], *node_voltage(vectors, "xdut.vc"))

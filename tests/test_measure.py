@@ -385,7 +385,8 @@ def test_stress_figures_of_known_cases(tmp_path):
     assert figures["lv_devices"] == 2
     # pin at 3.6 V over vc at 0.5 V, and vcas at 1.6 V over vc
     assert figures["cascode_vds_v"] == pytest.approx(3.1)
-    assert figures["cascode_gate_v"] == pytest.approx(2.0)
+    assert figures["cascode_vgd_v"] == pytest.approx(2.0)
+    assert figures["cascode_vgs_v"] == pytest.approx(1.1)
     assert figures["vc_code1_v"] == pytest.approx(1.2)
     assert figures["vdd_current_ua"] == pytest.approx(0.03)
     assert figures["pin_leak_ua"] == pytest.approx(0.4)
