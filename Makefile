@@ -2,7 +2,7 @@ SHELL := /bin/bash
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all build array seq signoff pytest test crossings clean
+.PHONY: all build array seq signoff pytest test crossings tail clean
 
 all: build
 	signoff sim signoff/penrill.toml enable --corner tt
@@ -28,6 +28,10 @@ test: signoff pytest
 
 crossings: build
 	bash scripts/crossings.sh 2>&1 | tee build/crossings.txt; exit $${PIPESTATUS[0]}
+
+# tail of the code-31 current after the settle switch opens, about 300 us a corner, outside CI
+tail: build
+	for corner in tt ss_cold ss_hot ff_hot; do signoff sim signoff/penrill.toml tail --corner $$corner || exit 1; done
 
 clean:
 	rm -rf build spec
