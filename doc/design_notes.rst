@@ -44,3 +44,28 @@ Unit bench row without a core supply
 ------------------------------------
 
 In the same first whole run the row ``asc_ro_ratio`` gave an error: its corners set ``vdd``, and the ``unit`` deck, which holds only the two mirrors with their input current and drain source, never uses it. The row now states that reason; the next whole CI run gave 6.68, 9.64 and 5.11 at tt, ss_cold and ff_hot.
+
+Reference current into an absent core supply
+--------------------------------------------
+
+With vdd held at 0 V and vddio up, the n-wells of the pMOS range switch and settle switch sat on vdd while their diffusions sat near the 0.9 V of ``gr``. The junctions were forward biased and passed part of the reference into the vdd pin: 4.006 uA at ff_hot and 1.653 uA at ss_cold (``signoff sim signoff/penrill.toml stress --corner ff_hot``, schematic, with the wells put back on vdd). Both wells now sit on ``gr``, and the same run gives 0.52 nA at ff_hot and 0.024 nA at ss_cold.
+
+Leakage step on the array gate
+------------------------------
+
+When the settle switch opened after a ramp, ``ga`` fell by 0.61 mV at ff_hot across the 1.18 MOhm filter resistor, and the current then decayed over about 100 us. An operating point of the ``fs`` circuit at ff_hot with zero-volt sense sources in every gate and well on ``ga`` named the path: the thin-oxide gates of the 124 unit fingers leak 0.655 nA (about 5.3 pA each) out of ``ga``, partly offset by 0.128 nA that flowed from vdd through the settle switch's well into its diffusions. The fingers' thick-oxide gates, the replica gate and the rppd body leak nothing that matters. This copy of the deck was run once and is not kept. The filter is now 0.47 MOhm and 96 pF (thirteen 70 um cmim squares, 0.064 mm2 against 0.039 mm2 before), so the same 0.59 nA leaves 0.24 mV with best-case R, and the switch's well no longer leaks into ``ga``. The ``tail`` bench (``make tail``, the whole circuit with the clock stopped after ``ready``, 300 us, schematic) gives a peak over the settled current of 0.160 % (tt), 0.131 % (ss_cold), 0.107 % (ss_hot) and 0.244 % (ff_hot), against the 0.5 % budget for leakage and switch injection together. The switch's injection alone is +0.10 to +0.14 mV on ``ga``.
+
+Output node outside its window
+------------------------------
+
+``vc`` came from a thick-oxide diode in the replica stack, which moved 175 mV over the corners, and the low range sat 80 to 90 mV under the high range. At ff_hot the low range gave 0.570 V (``fs``, schematic of the first circuit), under the 0.70 V at which the output steering switch stays saturated. The level is now four thin-oxide diodes of 1.35/3 um at 16 uA each, three of them switched out in the low range, so each carries the same current in both ranges. ``vc`` now lies between 0.720 and 0.822 V at the four corners in both ranges. The width is steep (10 % moves ``vc`` by about 20 mV), so it must be retuned with any change in the replica.
+
+Pin current at power-up with vddio first
+----------------------------------------
+
+With vddio ramped before vdd, ``vcas`` was pulled up to 0.14 V through the cascode's gate capacitances, and the level shifter's latch snapped near 0.8 V of vddio and pulled ``vcas`` to 0 within 30 ns. The displacement current through the cascode's gate-drain capacitance reached the pin: 1.52 uA at tt and 1.70 uA at ss_cold (``signoff sim signoff/penrill.toml poweron --corner tt --at sequence=1``, schematic), over the 1 uA limit. A 96 fF cmim from vddio to ``cas_off`` now turns the pull-down on gradually as vddio ramps, and the same run gives 0.11 uA.
+
+Filter noise at 10 kHz
+----------------------
+
+The smaller resistor of the leakage fix raised the noise at 10 kHz, which sits above the filter's pole, from 1320 to 1457 pA/rtHz at tt (``signoff sim signoff/penrill.toml noise --corner tt``, schematic), and the stretch line of 1000 pA/rtHz is missed at every corner (1182 to 1657 pA/rtHz). A trial with 192 pF (26 squares, 0.127 mm2) gave 956 pA/rtHz at ff_hot, but it slows the closed-switch time constant to about 0.43 us against the settle window of 1 us, which the binding enable rows rely on, so 96 pF was kept. At 1 MHz the noise is 31.4 to 39.7 pA/rtHz against the binding 100 pA/rtHz.
