@@ -2,17 +2,23 @@ SHELL := /bin/bash
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all build array seq signoff pytest test clean
+.PHONY: all build array layout picture seq signoff pytest test clean
 
 all: build
 	signoff sim signoff/penrill.toml enable --corner tt
 
-build: array seq
+build: array seq layout
 
 array:
 	mkdir -p build
 	$(PYTHON) scripts/gen_array.py build/penrill_array.sp
 	cmp build/penrill_array.sp spice/penrill_array.sp
+
+layout: build/penrill_array.gds
+
+build/penrill_array.gds: layout/penrill_array.tcl
+	mkdir -p build
+	cd build && magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc ../layout/penrill_array.tcl
 
 seq:
 	bash scripts/build_seq.sh
