@@ -178,8 +178,15 @@ foreach x [list -2.5 [expr {$width - 0.5}]] {
     rect m1 $x -2.3 [expr {$x + 1.0}] [expr {$height - 1.3}]
 }
 
-# vss plane on TopMetal1
+# vss plane on TopMetal1, opened between the rows so no part lies over 15 um from an edge (Slt.c.TM1)
 rect m6 -1.0 -1.0 [expr {$width - 1.0}] [expr {$height - 3.0}]
+for {set row 1} {$row < $rows} {incr row} {
+    for {set column 0} {$column < $columns} {incr column} {
+        set x0 [expr {$column * $pitch_x}]
+        box [expr {$x0 + 4.8}]um [expr {$row * $pitch_y - 3.0}]um [expr {$x0 + 8.2}]um [expr {$row * $pitch_y - 1.0}]um
+        erase m6
+    }
+}
 box -0.5um [expr {$height / 2.0}]um -0.5um [expr {$height / 2.0}]um
 label vss c m6
 select area label
