@@ -158,6 +158,8 @@ foreach net $bar_nets {
     set top [expr {[tcl::mathfunc::max {*}$bars($net)] + 0.6}]
     rect m4 $bar $bottom [expr {$bar + 1.0}] $top
     set label_y [expr {($bottom + $top) / 2.0}]
+    # the diode's drain track meets its gate line only here, so the reference current drops nothing
+    # between the diode gate and the unit gates
     if {$net eq "gr"} {set label_y $diode_y}
     box [expr {$bar + 0.5}]um ${label_y}um [expr {$bar + 0.5}]um ${label_y}um
     label $net c m4
