@@ -1,5 +1,6 @@
 SHELL := /bin/bash
 PYTHON ?= python3
+PYTHON_EXE ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all build array layout picture seq signoff pytest test clean
@@ -19,6 +20,9 @@ layout: build/penrill_array.gds
 build/penrill_array.gds: layout/penrill_array.tcl
 	mkdir -p build
 	cd build && magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc ../layout/penrill_array.tcl
+
+picture: build/penrill_array.gds
+	$(PYTHON_EXE) scripts/render_array.py build/penrill_array.gds doc/penrill_array.png
 
 seq:
 	bash scripts/build_seq.sh

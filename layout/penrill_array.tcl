@@ -26,7 +26,7 @@ set gate_nets {ga gr}
 set bar_nets {ga gr d0 d1 d2 d3 d4 dsw}
 
 proc rect {layer x1 y1 x2 y2} {
-    box ${x1}um ${y1}um ${x2}um ${y2}um
+    box values ${x1}um ${y1}um ${x2}um ${y2}um
     paint $layer
 }
 
@@ -60,7 +60,7 @@ load finger
 box 0 0 0 0
 magic::gencell sg13g2::sg13_hv_nmos hv w 15 l 1.6 nf 2 topc 1 botc 0 conn_gates 1 \
     viadrn 100 viasrc 0 viagate 0
-box ${lv_x}um ${lv_y}um ${lv_x}um ${lv_y}um
+box values ${lv_x}um ${lv_y}um ${lv_x}um ${lv_y}um
 magic::gencell sg13g2::sg13_lv_nmos lv w 10 l 0.13 nf 2 topc 1 botc 0 conn_gates 1 \
     viadrn 0 viasrc 0 viagate 0
 
@@ -103,7 +103,7 @@ for {set row 0} {$row < $rows} {incr row} {
     for {set column 0} {$column < $columns} {incr column} {
         set code [string index $line $column]
         set x0 [expr {$column * $pitch_x}]
-        box ${x0}um ${y0}um ${x0}um ${y0}um
+        box values ${x0}um ${y0}um ${x0}um ${y0}um
         getcell finger child 0 0
         set gate [gate_net $code]
         set drain [drain_net $code]
@@ -161,7 +161,7 @@ foreach net $bar_nets {
     # the diode's drain track meets its gate line only here, so the reference current drops nothing
     # between the diode gate and the unit gates
     if {$net eq "gr"} {set label_y $diode_y}
-    box [expr {$bar + 0.5}]um ${label_y}um [expr {$bar + 0.5}]um ${label_y}um
+    box values [expr {$bar + 0.5}]um ${label_y}um [expr {$bar + 0.5}]um ${label_y}um
     label $net c m4
     select area label
     port make
@@ -185,11 +185,11 @@ rect m6 -1.0 -1.0 [expr {$width - 1.0}] [expr {$height - 3.0}]
 for {set row 1} {$row < $rows} {incr row} {
     for {set column 0} {$column < $columns} {incr column} {
         set x0 [expr {$column * $pitch_x}]
-        box [expr {$x0 + 4.8}]um [expr {$row * $pitch_y - 3.0}]um [expr {$x0 + 8.2}]um [expr {$row * $pitch_y - 1.0}]um
+        box values [expr {$x0 + 4.8}]um [expr {$row * $pitch_y - 3.0}]um [expr {$x0 + 8.2}]um [expr {$row * $pitch_y - 1.0}]um
         erase m6
     }
 }
-box -0.5um [expr {$height / 2.0}]um -0.5um [expr {$height / 2.0}]um
+box values -0.5um [expr {$height / 2.0}]um -0.5um [expr {$height / 2.0}]um
 label vss c m6
 select area label
 port make
