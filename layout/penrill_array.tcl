@@ -55,7 +55,7 @@ proc gate_track_y {net} {
     return [expr {16.0 + 1.0 * [lsearch $::gate_nets $net]}]
 }
 
-# one finger: sg13_hv_nmos below the gate, sg13_lv_nmos on the drain side
+# one finger as in spice/penrill_asc.sp, whose w is the total over ng=2 while Magic's w is per gate
 load finger
 box 0 0 0 0
 magic::gencell sg13g2::sg13_hv_nmos hv w 15 l 1.6 nf 2 topc 1 botc 0 conn_gates 1 \
@@ -73,7 +73,7 @@ rect m1 2.0 -0.2 2.26 0.4
 rect m1 [expr {$lv_x + 0.02}] -0.2 [expr {$lv_x + 0.28}] 5.4
 rect m1 [expr {$lv_x + 1.04}] -0.2 [expr {$lv_x + 1.30}] 5.4
 
-# source stack up to the vss plane; every finger has its own so no two share a wire
+# source stack up to the vss plane, one per finger so that no two fingers share a wire
 foreach x {0.05 4.01} {
     rect m2 $x 0.21 [expr {$x + 0.2}] 4.5
     rect via2 $x 0.6 [expr {$x + 0.2}] 4.4
