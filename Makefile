@@ -17,9 +17,12 @@ array:
 
 layout: build/penrill_array.gds
 
+# a script that stops early must leave no stale layout behind
 build/penrill_array.gds: layout/penrill_array.tcl
 	mkdir -p build
-	cd build && magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc ../layout/penrill_array.tcl
+	rm -f $@
+	cd build && magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc ../layout/penrill_array.tcl < /dev/null
+	test -s $@
 
 picture: build/penrill_array.gds
 	$(PYTHON_EXE) scripts/render_array.py build/penrill_array.gds doc/penrill_array.png
