@@ -109,10 +109,12 @@ for {set row 0} {$row < $rows} {incr row} {
         set drain [drain_net $code]
         set d_x [expr {$x0 + $lv_x + 0.53}]
 
-        # dummies: gate and drain to the source
+        # dummies: gate, drain and inner node to the source, since a floating inner node slows every transient
         if {$gate eq "vss"} {
             rect m1 $x0 [expr {$y0 + 15.0}] [expr {$x0 + 0.3}] [expr {$y0 + 15.4}]
             rect m1 $d_x [expr {$y0 + 15.0}] [expr {$d_x + 0.26}] [expr {$y0 + 15.4}]
+            rect m1 $x0 [expr {$y0 - 0.5}] [expr {$x0 + 2.0}] [expr {$y0 - 0.2}]
+            rect m1 $x0 [expr {$y0 - 0.2}] [expr {$x0 + 0.3}] [expr {$y0 + 0.3}]
             continue
         }
 

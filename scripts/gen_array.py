@@ -6,6 +6,10 @@ import sys
 
 LAYOUT = pathlib.Path(__file__).resolve().parent.parent / "layout" / "penrill_array.tcl"
 FINGER = "x{name} {drain} {gate} vss penrill_asc"
+DUMMY = (
+    "x{name}_low vss vss vss vss sg13_hv_nmos w=30u l=1.6u ng=2\n"
+    "x{name}_high vss vss vss vss sg13_lv_nmos w=20u l=0.13u ng=2"
+)
 BITS = 5
 
 
@@ -38,9 +42,9 @@ def lines(codes):
     for index in range(codes.count("s")):
         yield FINGER.format(name=f"sw_{index}", drain="dsw", gate="gr")
     yield ""
-    yield "* dummies"
+    yield "* dummies, the devices of spice/penrill_asc.sp with every terminal on vss"
     for index in range(codes.count(".")):
-        yield FINGER.format(name=f"dummy_{index}", drain="vss", gate="vss")
+        yield DUMMY.format(name=f"dummy_{index}")
     yield ".ends penrill_array"
 
 
