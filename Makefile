@@ -1,18 +1,31 @@
 SHELL := /bin/bash
 PYTHON ?= python3
+PYTHON_EXE ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all build array seq signoff pytest test crossings tail clean
+.PHONY: all build array layout picture seq signoff rules pytest test crossings tail clean
 
 all: build
 	signoff sim signoff/penrill.toml enable --corner tt
 
-build: array seq
+build: array seq layout
 
 array:
 	mkdir -p build
 	$(PYTHON) scripts/gen_array.py build/penrill_array.sp
 	cmp build/penrill_array.sp spice/penrill_array.sp
+
+layout: build/penrill_array.gds
+
+# a script that stops early must leave no stale layout behind
+build/penrill_array.gds: layout/penrill_array.tcl
+	mkdir -p build
+	rm -f $@
+	cd build && magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc ../layout/penrill_array.tcl < /dev/null
+	test -s $@
+
+picture: build/penrill_array.gds
+	$(PYTHON_EXE) scripts/render_array.py build/penrill_array.gds doc/penrill_array.png
 
 seq:
 	bash scripts/build_seq.sh
@@ -24,7 +37,12 @@ signoff: build
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-test: signoff pytest
+# own checks of LU.b and the wide-line spacing on the drawn array
+rules: build/penrill_array.gds
+	$(PYTHON_EXE) scripts/rule_latchup.py build/penrill_array.gds
+	$(PYTHON_EXE) scripts/rule_wide_spacing.py build/penrill_array.gds
+
+test: signoff rules pytest
 
 crossings: build
 	bash scripts/crossings.sh 2>&1 | tee build/crossings.txt; exit $${PIPESTATUS[0]}
