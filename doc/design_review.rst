@@ -88,3 +88,53 @@ A second reading of the plan and the specification found five more cases. Each h
      - serious
      - ``ready`` is asserted only when the sink is enabled, the code equals its target and ``settle`` has been released. ``clk`` may be stopped only after that.
      - The sequencer testbench, not built yet.
+
+Review of the first circuit
+---------------------------
+
+The netlists and waveforms of the first circuit were read on the schematic with its benches at the three corners of the time and at six crossings, with 30 mismatch samples in both ranges at three corners, and with whole-circuit transients that changed mode while enabled. Each case below was seen in one of those runs. A fourth corner, ss_hot (ss, 1.08 V, 85 C, worst-case passives, vddio 3.0 V), was added to every row, since the finger's knee is highest there.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 10 30 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - After the ramp the settle switch opened and ``ga`` moved by the leakage drop across the filter resistor (0.26 mV at tt, 0.60 mV at ff_hot) and by the switch's injection (+0.16 mV), then decayed over 80 to 113 us. The enable bench read its final current 3.5 us later, so the ss_cold overshoot of 0.876 % was 1.10 % against the current 200 us later.
+     - serious
+     - Every enable figure is taken against the settled code-31 current of a static copy of the core in the same run. The filter is 0.47 MOhm and 96 pF, and the settle switch's well sits on ``gr``, so the drop and injection together stay under 0.5 % of full scale.
+     - ``enable`` at four corners, and ``make tail`` (300 us, clock stopped after ``ready``), recorded in the design notes.
+   * - At every major carry the pin current dipped 6.1 to 6.9 LSB and peaked 3.5 to 5.2 LSB for about 2 ns, because bit 4's wide gate rose after bits 0 to 3 fell, and a pair with both switches on split its current between ``vc`` and vdd.
+     - serious
+     - Bit n is 2^n copies of one unit steering cell with its own make-before-break driver, so every gate sees the same load and edge.
+     - The project's row ``glitch`` in ``enable`` (ramping up and down) and ``low_glitch`` in ``enable_low``, 2 LSB.
+   * - At ss, 85 C and vdd 1.08 V the unit drains sat 20 mV under the finger's knee.
+     - serious
+     - Unit steering cells with a lower gate-source voltage at the bit current, and ``vc`` held at 0.70 V or more by a thin-oxide level in the cascode's replica.
+     - The project's rows ``drain_margin`` (20 mV) and ``vc_window`` (0.70 to 0.85 V) in ``fs``, four corners, both ranges.
+   * - With vdd at 0 V the reference flowed into vdd through the n-wells of the pMOS range and settle switches, 4.0 uA at ff_hot.
+     - moderate
+     - Both wells sit on ``gr``.
+     - ``stress`` with vdd held at 0 V, 0.1 uA or less into vdd.
+   * - Mismatch spread the code-31 current by a sigma of 0.54 to 0.64 %, worst sample +1.69 %, and no row judged it.
+     - moderate
+     - None needed in the circuit.
+     - The project's rows ``fs_high_mismatch`` and ``fs_low_mismatch``, 30 samples at four corners.
+   * - At code 31 in the high range, lowering ``high_range`` with ``en`` held left 7.94 mA flowing with ``ready`` high.
+     - serious
+     - A range change while enabled ramps the code to 0, switches the range there with the settle switch closed, holds the code at 0 for 8 cycles while the diode gate moves, and ramps back, with ``ready`` low.
+     - The sequencer testbench (listed, not built yet), a throwaway Icarus run on the RTL, and ``enable_low`` with its rows ``low_code31``, ``low_glitch`` and ``low_settle``.
+   * - With ``ready`` raised at once for a target of 0, an enable with a nonzero code pulsed ``ready`` before the first step.
+     - moderate
+     - ``ready`` also needs a target taken since ``en`` was seen.
+     - The sequencer testbench (listed) and the same Icarus run.
+   * - A code change from 31 to 5 while ramping let the current climb two more LSB.
+     - moderate
+     - The ramp holds while the synchronised code is unsettled and steps toward the code as soon as it is taken, so only a step already inside the synchroniser's two cycles can move away from it.
+     - The sequencer testbench (listed) and the same Icarus run.
+   * - Low-range DNL samples 12 and 21 stopped at ss_cold with 'timestep too small'.
+     - moderate
+     - The deck's relaxed truncation control was the cause, and it is back at ngspice's default.
+     - ``make crossings``, which runs the 30-sample DNL in both ranges at every corner, recorded in the design notes.
