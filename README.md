@@ -1,6 +1,6 @@
 # Penrill
 
-Penrill is a 5-bit VCSEL bias-current sink for IHP SG13G2. It sinks up to 7.94 mA from the laser cathode in 256 uA steps, or up to 1.98 mA in 64 uA steps, set by the `high_range` pin. The unit cell is an asymmetric self-cascode (A-SC): an sg13_hv nMOS on the source side sets the threshold, and a short sg13_lv nMOS on the drain side with the same gate holds it in saturation without a cascode bias line. A 64 uA reference enters a range-switched diode of the same fingers, an rppd and cap_cmim low-pass filters the shared gate, sg13_lv pairs steer each bit group to the output or to the core supply, and an sg13_hv cascode carries the current to the pin in the 3.3 V domain. A synthesized sequencer ramps the code one LSB every two clock cycles on enable, so the laser never sees a step larger than one LSB.
+Penrill is a 5-bit VCSEL bias-current sink for IHP SG13G2. It sinks up to 7.94 mA from the laser cathode in 256 uA steps, or up to 1.98 mA in 64 uA steps, set by the `high_range` pin. The unit cell is an asymmetric self-cascode (A-SC): an sg13_hv nMOS on the source side sets the threshold, and a short sg13_lv nMOS on the drain side with the same gate holds it in saturation without a cascode bias line. A 64 uA reference enters a range-switched diode of the same fingers, an rppd and cap_cmim low-pass filters the shared gate, and 31 identical unit steering cells, each with its own make-before-break driver, send every unit's current to the output or to the core supply. An sg13_hv cascode carries the current to the pin in the 3.3 V domain. A synthesized sequencer ramps the code one LSB every two clock cycles on enable, so the laser never sees a step larger than one LSB. The unit array with its diode fingers is drawn common-centroid in Magic and simulated from its extraction.
 
 ```
  vddio -- reference 64 uA                              vddio -- VCSEL -- pin
@@ -9,7 +9,7 @@ Penrill is a 5-bit VCSEL bias-current sink for IHP SG13G2. It sinks up to 7.94 m
               |                                                          |            \-- pull-down -- level shifter -- cas_en
               +-- rppd --+-- ga -- 124 unit fingers                     vc
                  settle  |          | d0..d4 (1, 2, 4, 8, 16 units)      |
-                 switch  cmim       +-- steering pairs (sg13_lv) -- on: vc, off: vdd
+                 switch  cmim       +-- 31 unit steering cells (sg13_lv) -- on: vc, off: vdd
                                           ^ drivers (sg13g2_stdcell, transistors)
  clk, rst_n, en, high_range, code[4:0] -- sequencer -- on[4:0], cas_en, low_range, settle, ready
 ```
@@ -29,7 +29,7 @@ Penrill is a 5-bit VCSEL bias-current sink for IHP SG13G2. It sinks up to 7.94 m
 | `code[4:0]` | vdd | input | target code |
 | `ready` | vdd | output | enabled, at the target code, and the gate filter back in circuit |
 
-`clk` may be stopped once `ready` is high, or while `en` is low. A range change is applied only while the code is 0.
+`clk` may be stopped once `ready` is high, or while `en` is low. A range change is applied only while the code is 0: made while enabled, it ramps the code down to 0, switches the range there, waits 8 cycles and ramps back to the target, with `ready` low throughout. A code change while enabled is slewed in the same way. With a target of 0, `ready` rises once the target has been taken after `en`.
 
 ## Results
 
@@ -59,20 +59,25 @@ Signoff's `spec/table.md` from `signoff run signoff/penrill.toml`, run by `.ci/r
 
 ## Use
 
-A fresh machine needs the tools of the image (ngspice, Yosys, Icarus Verilog, the IHP SG13G2 kit under `$PDK_ROOT`) and `signoff`, the sign-off command that judges this project. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. A line of `SIGNOFF OPEN` means that everything that failed is on the pending list in `signoff/pending`, which CI prints.
+A fresh machine needs the tools of the image (ngspice, Magic, Yosys, Icarus Verilog, the IHP SG13G2 kit under `$PDK_ROOT`, and a Python with the `klayout` module) and `signoff`, the sign-off command that judges this project. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. A line of `SIGNOFF OPEN` means that everything that failed is on the pending list in `signoff/pending`, which CI prints.
 
 ```
-make        # builds the array netlist and the sequencer, then runs the whole circuit at tt and prints its figures
-make test   # what CI runs: every configuration in signoff/ through signoff run, then the unit tests
+make            # builds the array netlist, its layout and the sequencer, then runs the whole circuit at tt
+make test       # what CI runs: every configuration in signoff/ through signoff run, the own layout rules, the unit tests
+make crossings  # each block's shortest bench at the crossings of the ranges, and the 30-sample DNL at every corner (outside CI)
+make tail       # the code-31 current over 300 us after the settle switch opens, at every corner (outside CI)
+make picture    # renders doc/penrill_array.png from the built layout
 ```
 
 ## Files
 
 | Path | Contents |
 |---|---|
-| `spice/` | one subcircuit a block, and the top `penrill`; `penrill_array.sp` is generated by `scripts/gen_array.py` |
+| `spice/` | one subcircuit a block, and the top `penrill`; `penrill_array.sp` is generated by `scripts/gen_array.py` from the layout's placement table |
+| `layout/penrill_array.tcl` | the unit array and its diode fingers in Magic, built to `build/penrill_array.gds` |
 | `rtl/penrill_seq.sv` | the sequencer |
 | `benches/` | ngspice decks, bench models of the laser and the reference, and `measure.py`, which reads the figures off the waveforms |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `tests/` | unit tests of `measure.py` and the planted faults |
-| `doc/` | design review and design notes |
+| `signoff/` | the sign-off configurations (the whole sink, kind models; the drawn array, kind analog), the locked limits and the pending list; `signoff/crossings/` holds the corners of `make crossings` |
+| `scripts/` | netlist and layout generators, the sequencer's synthesis, the own rule scripts (LU.b, wide-line spacing) and the crossing runs |
+| `tests/` | unit tests of `measure.py` and the rule scripts, and the planted faults |
+| `doc/` | design review, design notes and the layout picture |
