@@ -122,29 +122,89 @@ def overshoot_pct(times, values, start, final):
     return max(0.0, 100.0 * (peak - final) / final)
 
 
-def rising_edge(times, values, level):
+def rising_edge(times, values, level, after=None):
     for left in range(len(times) - 1):
+        if after is not None and times[left + 1] <= after:
+            continue
         if values[left] < level <= values[left + 1]:
             return times[left] + (level - values[left]) * (times[left + 1] - times[left]) / (values[left + 1] - values[left])
     raise MeasureError(f"the signal never rises through {level:g}")
 
 
-def staircase(times, amps, bits, threshold):
-    """The current at the end of each code's longest dwell, for codes 0 to 31, decoded from the five bit waveforms.
+def falling_edge(times, values, level, after=None):
+    return rising_edge(times, [-value for value in values], -level, after)
 
-    Bits that switch a little apart pass through other codes for an instant, so only the longest dwell counts."""
-    codes = [sum((bit[index] > threshold) << weight for weight, bit in enumerate(bits)) for index in range(len(times))]
-    longest, plateau, first = {}, {}, 0
+
+def decode(bits, threshold):
+    """The code at every sample, from the five bit waveforms."""
+    return [sum((bit[index] > threshold) << weight for weight, bit in enumerate(bits)) for index in range(len(bits[0]))]
+
+
+def dwells(times, codes):
+    """Runs of equal code as (code, first index, last index)."""
+    runs, first = [], 0
     for index in range(1, len(times) + 1):
         if index == len(times) or codes[index] != codes[first]:
-            dwell = times[index - 1] - times[first]
-            if dwell > longest.get(codes[first], -1.0):
-                longest[codes[first]], plateau[codes[first]] = dwell, amps[index - 1]
+            runs.append((codes[first], first, index - 1))
             first = index
+    return runs
+
+
+def staircase(times, amps, bits, threshold, stop=None):
+    """The current at the end of each code's longest dwell, for codes 0 to 31, decoded from the five bit waveforms.
+
+    Bits that switch a little apart pass through other codes for an instant, so only the longest dwell counts.
+    With stop, only samples before that time count."""
+    if stop is not None:
+        count = sum(1 for time in times if time <= stop)
+        times, amps, bits = times[:count], amps[:count], [bit[:count] for bit in bits]
+    longest, plateau = {}, {}
+    for code, first, last in dwells(times, decode(bits, threshold)):
+        dwell = times[last] - times[first]
+        if dwell > longest.get(code, -1.0):
+            longest[code], plateau[code] = dwell, amps[last]
     missing = [code for code in range(32) if code not in plateau]
     if missing:
         raise MeasureError(f"the ramp never dwelt at code {missing[0]}")
     return [plateau[code] for code in range(32)]
+
+
+def plateaus(times, bits, threshold, least=50e-9):
+    """Codes held for least or longer, in order, as (code, first time, last time).
+
+    Runs shorter than least are the instants in which bits that switch a little apart pass through other codes."""
+    held = []
+    for code, first, last in dwells(times, decode(bits, threshold)):
+        if times[last] - times[first] >= least:
+            if held and held[-1][0] == code:
+                held[-1] = (code, held[-1][1], times[last])
+            else:
+                held.append((code, times[first], times[last]))
+    return held
+
+
+def excursion(times, amps, start, stop, low, high):
+    """How far the current leaves the band from low to high between start and stop (0 if never)."""
+    inside = [amp for time, amp in zip(times, amps) if start <= time <= stop]
+    if not inside:
+        raise MeasureError(f"no sample between {start:g} and {stop:g} s")
+    return max(0.0, max(inside) - high, low - min(inside))
+
+
+def glitch_lsb(times, amps, held, lsb):
+    """Largest excursion, in LSB, outside the band between the plateaus of two successive codes.
+
+    Each step is judged from the end of one plateau to the end of the next, against the currents at those ends."""
+    if lsb <= 0:
+        raise MeasureError(f"the LSB is {lsb:g}")
+    steps = [(before, after) for before, after in zip(held, held[1:]) if abs(after[0] - before[0]) == 1]
+    if not steps:
+        raise MeasureError("the run holds no step between successive codes")
+    worst = 0.0
+    for before, after in steps:
+        ends = interpolate(times, amps, before[2]), interpolate(times, amps, after[2])
+        worst = max(worst, excursion(times, amps, before[2], after[2], min(ends), max(ends)))
+    return worst / lsb
 
 
 def corner_vdd():
@@ -184,19 +244,79 @@ def enable_figures(folder):
     bits = [column(wave, f"v(xdut.on{bit})") for bit in range(5)]
     supply = column(wave, "isupply")
     vdd = corner_vdd()
-    enable = rising_edge(times, column(wave, "v(en)"), vdd / 2)
-    final = average(times, amps, times[-1] - 0.5e-6, times[-1])
-    steps = staircase(times, amps, bits, vdd / 2)
+    enable_level = column(wave, "v(en)")
+    enable = rising_edge(times, enable_level, vdd / 2)
+    disable = falling_edge(times, enable_level, vdd / 2, after=enable)
+
+    # settled code 31 from the static copy, which sits at its operating point for the whole run
+    static = column(wave, "istatic")
+    final = average(times, static, times[0], times[-1])
+    if max(static) - min(static) > 1e-4 * final:
+        raise MeasureError(f"the static copy moved by {max(static) - min(static):g} A, so it was not settled")
+    lsb = final / 31
+
+    # enable part: up to the end of the plateau at 31
+    held = plateaus(times, bits, vdd / 2)
+    top = [plateau for plateau in held if plateau[0] == 31 and plateau[1] > enable]
+    if not top:
+        raise MeasureError("the ramp never held code 31")
+    top_end = top[0][2]
+    window = [(time, amp) for time, amp in zip(times, amps) if time <= top_end]
+    enable_times, enable_amps = [time for time, _ in window], [amp for _, amp in window]
+    steps = staircase(times, amps, bits, vdd / 2, stop=top_end)
+    steps[31] = final
+
+    # ramp steps up and down, and the disable edge on its own
+    ramp = [plateau for plateau in held if plateau[1] < disable]
+    last = ramp[-1]
+    if last[2] < disable or last[0] == 0:
+        raise MeasureError("the sink was not running when en fell")
+    disable_band = (0.0, interpolate(times, amps, last[2]))
+    disable_glitch = excursion(times, amps, last[2], times[-1], *disable_band) / lsb
     return {
         "i31_ma": 1e3 * final,
-        "settle_us": 1e6 * settle_time(times, amps, enable, final),
-        "overshoot_pct": overshoot_pct(times, amps, enable, final),
+        "i31_end_ma": 1e3 * interpolate(times, amps, top_end),
+        "end_error_pct": 100 * (interpolate(times, amps, top_end) - final) / final,
+        "settle_us": 1e6 * settle_time(enable_times, enable_amps, enable, final),
+        "overshoot_pct": overshoot_pct(enable_times, enable_amps, enable, final),
         "stair_dnl_lsb": dnl_lsb(steps),
-        "isupply_ua": 1e6 * average(times, supply, times[-1] - 1e-6, times[-1]),
+        "glitch_lsb": glitch_lsb(times, amps, ramp, lsb),
+        "disable_glitch_lsb": disable_glitch,
+        "isupply_ua": 1e6 * average(times, supply, top_end - 1e-6, top_end),
     }
 
 
-FIGURES = {"fs": fs_figures, "dnl": dnl_figures, "enable": enable_figures}
+def enable_low_figures(folder):
+    wave = read_table(Path(folder) / "enable_low_wave.txt")
+    times, amps = column(wave, "time"), column(wave, "ipin")
+    bits = [column(wave, f"v(xdut.on{bit})") for bit in range(5)]
+    vdd = corner_vdd()
+    # the range register also follows the pin at code 0 before en, so only an edge after en counts
+    enable = rising_edge(times, column(wave, "v(en)"), vdd / 2)
+    change = rising_edge(times, column(wave, "v(xdut.low_range)"), vdd / 2, after=enable)
+
+    static = column(wave, "istatic")
+    final = average(times, static, times[0], times[-1])
+    if max(static) - min(static) > 1e-4 * final:
+        raise MeasureError(f"the static copy moved by {max(static) - min(static):g} A, so it was not settled")
+
+    # steps in the low range only; the enable bench judges those of the high range
+    held = [plateau for plateau in plateaus(times, bits, vdd / 2) if plateau[1] > change]
+    top = [plateau for plateau in held if plateau[0] == 31]
+    if not top:
+        raise MeasureError("the ramp never held code 31 in the low range")
+    after = [(time, amp) for time, amp in zip(times, amps) if time >= change]
+    return {
+        "i31_ma": 1e3 * final,
+        "i31_end_ma": 1e3 * amps[-1],
+        "end_error_pct": 100 * (amps[-1] - final) / final,
+        "settle_us": 1e6 * settle_time([time for time, _ in after], [amp for _, amp in after], change, final),
+        "overshoot_pct": overshoot_pct(times, amps, change, final),
+        "glitch_lsb": glitch_lsb(times, amps, held, final / 31),
+    }
+
+
+FIGURES = {"fs": fs_figures, "dnl": dnl_figures, "enable": enable_figures, "enable_low": enable_low_figures}
 
 
 def main(arguments):

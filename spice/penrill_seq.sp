@@ -35,12 +35,14 @@ abridge_out [on4_dig on3_dig on2_dig on1_dig on0_dig cas_en_dig low_range_dig se
 .model seq_dac dac_bridge out_low=0 out_high=1.2 out_undef=0.6 t_rise=100p t_fall=100p
 
 * output buffers
-* kit buffers on vdd, so the analog blocks see a real driver on the real supply
+* kit buffers on vdd, so the analog blocks see a real driver on the real supply. Each bit
+* line feeds 2^n steering cells of about 5 fF behind its 30 fF route, so the two widest
+* bits get a stronger buffer and every line sees about the same load for its drive.
 xout_on0 on0 on0_gate vdd vss sg13g2_buf_1
 xout_on1 on1 on1_gate vdd vss sg13g2_buf_1
 xout_on2 on2 on2_gate vdd vss sg13g2_buf_1
-xout_on3 on3 on3_gate vdd vss sg13g2_buf_1
-xout_on4 on4 on4_gate vdd vss sg13g2_buf_1
+xout_on3 on3 on3_gate vdd vss sg13g2_buf_2
+xout_on4 on4 on4_gate vdd vss sg13g2_buf_4
 xout_cas_en cas_en cas_en_gate vdd vss sg13g2_buf_1
 xout_low_range low_range low_range_gate vdd vss sg13g2_buf_1
 xout_settle settle settle_gate vdd vss sg13g2_buf_1

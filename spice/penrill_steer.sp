@@ -1,73 +1,76 @@
-* current steering, one switch pair a bit
+* current steering: bit n is 2^n copies of one unit cell, each with its own driver
 .subckt penrill_steer d0 d1 d2 d3 d4 vc on0 on1 on2 on3 on4 vdd vss
 
-* Make before break without a latch: each switch turns on from its input at once and turns
-* off only when a delayed copy agrees, so both switches conduct for the delay cell's time and
-* a unit drain never floats. A cross-coupled nand latch did the same but stalled the dc solve.
-*
-* Switches are 14 um wide per unit at l = 1 um, where the halo leaves a low threshold: bit 4
-* carries 4.1 mA with about 0.65 V gate-source at ss_cold, which holds the unit drains 0.05 V
-* above the finger's knee. Both switches of a pair are equal, so a unit's drain voltage hardly
-* moves when it is steered.
-*
-* Each buffer's drive grows with the switch gate that it loads: buf_1 for the 14 and 28 um
-* gates of bits 0 and 1, then buf_2, buf_4 and buf_8 as the gate doubles.
+* bit 0
+xu0_0 d0 vc on0 vdd vss penrill_steer_unit
 
-* bit 0, 1 unit
-xdelay0 on0_late on0 vdd vss sg13g2_dlygate4sd1_1
-xor0 drive_on0 on0 on0_late vdd vss sg13g2_or2_1
-xnand0 drive_off0 on0 on0_late vdd vss sg13g2_nand2_1
-xbuf_on0 gate_on0 drive_on0 vdd vss sg13g2_buf_1
-xbuf_off0 gate_off0 drive_off0 vdd vss sg13g2_buf_1
-xon0 vc gate_on0 d0 vss sg13_lv_nmos w=14u l=1u ng=2
-xoff0 vdd gate_off0 d0 vss sg13_lv_nmos w=14u l=1u ng=2
+* bit 1
+xu1_0 d1 vc on1 vdd vss penrill_steer_unit
+xu1_1 d1 vc on1 vdd vss penrill_steer_unit
 
-* bit 1, 2 units
-xdelay1 on1_late on1 vdd vss sg13g2_dlygate4sd1_1
-xor1 drive_on1 on1 on1_late vdd vss sg13g2_or2_1
-xnand1 drive_off1 on1 on1_late vdd vss sg13g2_nand2_1
-xbuf_on1 gate_on1 drive_on1 vdd vss sg13g2_buf_1
-xbuf_off1 gate_off1 drive_off1 vdd vss sg13g2_buf_1
-xon1 vc gate_on1 d1 vss sg13_lv_nmos w=28u l=1u ng=4
-xoff1 vdd gate_off1 d1 vss sg13_lv_nmos w=28u l=1u ng=4
+* bit 2
+xu2_0 d2 vc on2 vdd vss penrill_steer_unit
+xu2_1 d2 vc on2 vdd vss penrill_steer_unit
+xu2_2 d2 vc on2 vdd vss penrill_steer_unit
+xu2_3 d2 vc on2 vdd vss penrill_steer_unit
 
-* bit 2, 4 units
-xdelay2 on2_late on2 vdd vss sg13g2_dlygate4sd1_1
-xor2 drive_on2 on2 on2_late vdd vss sg13g2_or2_1
-xnand2 drive_off2 on2 on2_late vdd vss sg13g2_nand2_1
-xbuf_on2 gate_on2 drive_on2 vdd vss sg13g2_buf_2
-xbuf_off2 gate_off2 drive_off2 vdd vss sg13g2_buf_2
-xon2 vc gate_on2 d2 vss sg13_lv_nmos w=56u l=1u ng=8
-xoff2 vdd gate_off2 d2 vss sg13_lv_nmos w=56u l=1u ng=8
+* bit 3
+xu3_0 d3 vc on3 vdd vss penrill_steer_unit
+xu3_1 d3 vc on3 vdd vss penrill_steer_unit
+xu3_2 d3 vc on3 vdd vss penrill_steer_unit
+xu3_3 d3 vc on3 vdd vss penrill_steer_unit
+xu3_4 d3 vc on3 vdd vss penrill_steer_unit
+xu3_5 d3 vc on3 vdd vss penrill_steer_unit
+xu3_6 d3 vc on3 vdd vss penrill_steer_unit
+xu3_7 d3 vc on3 vdd vss penrill_steer_unit
 
-* bit 3, 8 units
-xdelay3 on3_late on3 vdd vss sg13g2_dlygate4sd1_1
-xor3 drive_on3 on3 on3_late vdd vss sg13g2_or2_1
-xnand3 drive_off3 on3 on3_late vdd vss sg13g2_nand2_1
-xbuf_on3 gate_on3 drive_on3 vdd vss sg13g2_buf_4
-xbuf_off3 gate_off3 drive_off3 vdd vss sg13g2_buf_4
-xon3 vc gate_on3 d3 vss sg13_lv_nmos w=112u l=1u ng=16
-xoff3 vdd gate_off3 d3 vss sg13_lv_nmos w=112u l=1u ng=16
+* bit 4
+xu4_0 d4 vc on4 vdd vss penrill_steer_unit
+xu4_1 d4 vc on4 vdd vss penrill_steer_unit
+xu4_2 d4 vc on4 vdd vss penrill_steer_unit
+xu4_3 d4 vc on4 vdd vss penrill_steer_unit
+xu4_4 d4 vc on4 vdd vss penrill_steer_unit
+xu4_5 d4 vc on4 vdd vss penrill_steer_unit
+xu4_6 d4 vc on4 vdd vss penrill_steer_unit
+xu4_7 d4 vc on4 vdd vss penrill_steer_unit
+xu4_8 d4 vc on4 vdd vss penrill_steer_unit
+xu4_9 d4 vc on4 vdd vss penrill_steer_unit
+xu4_10 d4 vc on4 vdd vss penrill_steer_unit
+xu4_11 d4 vc on4 vdd vss penrill_steer_unit
+xu4_12 d4 vc on4 vdd vss penrill_steer_unit
+xu4_13 d4 vc on4 vdd vss penrill_steer_unit
+xu4_14 d4 vc on4 vdd vss penrill_steer_unit
+xu4_15 d4 vc on4 vdd vss penrill_steer_unit
+.ends penrill_steer
 
-* bit 4, 16 units
-xdelay4 on4_late on4 vdd vss sg13g2_dlygate4sd1_1
-xor4 drive_on4 on4 on4_late vdd vss sg13g2_or2_1
-xnand4 drive_off4 on4 on4_late vdd vss sg13g2_nand2_1
-* strongest buffer for the 0.2 mm by 1 um gate
-xbuf_on4 gate_on4 drive_on4 vdd vss sg13g2_buf_8
-xbuf_off4 gate_off4 drive_off4 vdd vss sg13g2_buf_8
-xon4 vc gate_on4 d4 vss sg13_lv_nmos w=224u l=1u ng=32
-xoff4 vdd gate_off4 d4 vss sg13_lv_nmos w=224u l=1u ng=32
+.subckt penrill_steer_unit d vc on vdd vss
+
+* phase split
+* the pass gate stands in for the inverter's delay, so both output stages start together
+xsplit_n on_n on vss vss sg13_lv_nmos w=0.5u l=0.13u
+xsplit_p on_n on vdd vdd sg13_lv_pmos w=1u l=0.13u
+xpass_n on_d vdd on vss sg13_lv_nmos w=0.5u l=0.13u
+xpass_p on_d vss on vdd sg13_lv_pmos w=0.5u l=0.13u
+
+* output stages, make before break
+* Each gate falls only once the other gate has passed the threshold of a thick-oxide nmos,
+* about the level at which its switch conducts, so the unit drain always has a path. The long
+* pmos slows the rise to several ns, which keeps the gate-drain feedthrough into vc small when
+* 16 cells rise together at a carry. A pmos holding each risen gate would close a latch, and
+* the operating point of the fs and noise decks then fails, so there is none.
+xon_rise gate_on on_n vdd vdd sg13_lv_pmos w=0.3u l=1u
+xon_fall gate_on on_n on_x vss sg13_lv_nmos w=1u l=0.13u
+xon_wait on_x gate_off vss vss sg13_hv_nmos w=1u l=0.45u
+xoff_rise gate_off on_d vdd vdd sg13_lv_pmos w=0.3u l=1u
+xoff_fall gate_off on_d off_x vss sg13_lv_nmos w=1u l=0.13u
+xoff_wait off_x gate_on vss vss sg13_hv_nmos w=1u l=0.45u
+
+* switches
+* 28/1 carries the 256 uA unit with 0.58 V gate-source at ss, 85 C, 1.08 V, with body effect
+xon vc gate_on d vss sg13_lv_nmos w=28u l=1u ng=4
+xoff vdd gate_off d vss sg13_lv_nmos w=28u l=1u ng=4
 
 * gate wires
-xc_on0 gate_on0 vss cparasitic c=5f
-xc_off0 gate_off0 vss cparasitic c=5f
-xc_on1 gate_on1 vss cparasitic c=8f
-xc_off1 gate_off1 vss cparasitic c=8f
-xc_on2 gate_on2 vss cparasitic c=12f
-xc_off2 gate_off2 vss cparasitic c=12f
-xc_on3 gate_on3 vss cparasitic c=20f
-xc_off3 gate_off3 vss cparasitic c=20f
-xc_on4 gate_on4 vss cparasitic c=35f
-xc_off4 gate_off4 vss cparasitic c=35f
-.ends penrill_steer
+xc_on gate_on vss cparasitic c=3f
+xc_off gate_off vss cparasitic c=3f
+.ends penrill_steer_unit

@@ -213,3 +213,124 @@ def test_logic_threshold_needs_the_corner_supply(monkeypatch):
         measure.corner_vdd()
     monkeypatch.setenv("SIGNOFF_VDD", "1.08")
     assert measure.corner_vdd() == pytest.approx(1.08)
+
+
+# glitch
+
+def ramp_wave(codes, lsb=256e-6, dwell=200, extra=None):
+    """A staircase sampled every ns, with extra[(code_before, code_after)] = (offset in ns, current) spikes."""
+    times, amps, bits = [], [], [[] for _ in range(5)]
+    previous = None
+    for code in codes:
+        for index in range(dwell):
+            current = lsb * code
+            if extra and (previous, code) in extra and index == extra[(previous, code)][0]:
+                current = extra[(previous, code)][1]
+            times.append(len(times) * 1e-9)
+            amps.append(current)
+            for weight in range(5):
+                bits[weight].append(1.2 * (code >> weight & 1))
+        previous = code
+    return times, amps, bits
+
+
+def test_plateaus_skip_a_passing_code():
+    times, amps, bits = ramp_wave([15, 16], dwell=100)
+    # a 10 ns pass through code 31 at the carry
+    for index in range(100, 110):
+        for weight in range(5):
+            bits[weight][index] = 1.2
+    held = measure.plateaus(times, bits, 0.6)
+    assert [code for code, _, _ in held] == [15, 16]
+
+
+def test_glitch_of_a_known_dip():
+    lsb = 256e-6
+    times, amps, bits = ramp_wave([14, 15, 16, 17], extra={(15, 16): (3, 15 * lsb - 2.5 * lsb)})
+    held = measure.plateaus(times, bits, 0.6)
+    assert measure.glitch_lsb(times, amps, held, lsb) == pytest.approx(2.5, rel=1e-6)
+    # half the LSB reads twice the glitch
+    assert measure.glitch_lsb(times, amps, held, lsb / 2) == pytest.approx(5.0, rel=1e-6)
+
+
+def test_glitch_picks_the_worst_up_and_down():
+    lsb = 256e-6
+    spikes = {(16, 15): (2, 16 * lsb + 1.5 * lsb), (7, 8): (5, 7 * lsb - 0.5 * lsb)}
+    times, amps, bits = ramp_wave([6, 7, 8, 9, 16, 15, 14], extra=spikes)
+    held = measure.plateaus(times, bits, 0.6)
+    assert measure.glitch_lsb(times, amps, held, lsb) == pytest.approx(1.5, rel=1e-6)
+    swapped = {(16, 15): (2, 16 * lsb + 0.5 * lsb), (7, 8): (5, 7 * lsb - 1.5 * lsb)}
+    times, amps, bits = ramp_wave([6, 7, 8, 9, 16, 15, 14], extra=swapped)
+    assert measure.glitch_lsb(times, amps, held, lsb) == pytest.approx(1.5, rel=1e-6)
+
+
+def test_glitch_inside_the_band_is_zero():
+    lsb = 256e-6
+    times, amps, bits = ramp_wave([3, 4], extra={(3, 4): (1, 3.5 * lsb)})
+    held = measure.plateaus(times, bits, 0.6)
+    assert measure.glitch_lsb(times, amps, held, lsb) == 0.0
+
+
+def test_glitch_needs_a_step():
+    times, amps, bits = ramp_wave([5, 9])
+    held = measure.plateaus(times, bits, 0.6)
+    with pytest.raises(measure.MeasureError):
+        measure.glitch_lsb(times, amps, held, 256e-6)
+
+
+def test_falling_edge_is_not_a_rising_one():
+    times = ramp(0.0, 4.0, 5)
+    assert measure.falling_edge(times, [0.0, 1.0, 1.0, 0.0, 0.0], 0.5) == pytest.approx(2.5)
+
+
+def write_enable(folder, static_drift=0.0, ipin_name="ipin"):
+    lsb = 256e-6
+    codes = [0] * 3 + list(range(32)) + [31] * 10 + list(range(30, 6, -1)) + [7] * 3
+    times, amps, bits = ramp_wave(codes, dwell=200)
+    count = len(times)
+    disable = count - 100
+    lines = [f"time {ipin_name} isupply istatic v(en) " + " ".join(f"v(xdut.on{bit})" for bit in range(5))]
+    for index in range(count):
+        enable = 1.2 if 300 <= index < disable else 0.0
+        code_bits = [bit[index] for bit in bits]
+        amp = amps[index]
+        if index >= disable + 2:
+            code_bits, amp = [0.0] * 5, 0.0
+        static = 31 * lsb * 1.001 + static_drift * index / count
+        lines.append(" ".join(f"{value:.9g}" for value in [times[index], amp, 2e-4, static, enable, *code_bits]))
+    (folder / "enable_wave.txt").write_text("\n".join(lines) + "\n")
+
+
+def test_enable_figures_against_the_static_copy(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    write_enable(tmp_path)
+    figures = measure.enable_figures(tmp_path)
+    assert figures["i31_ma"] == pytest.approx(31 * 0.256 * 1.001, rel=1e-6)
+    # the ramp's own 31 sits 0.1 % under the settled value
+    assert figures["i31_end_ma"] == pytest.approx(31 * 0.256, rel=1e-6)
+    assert figures["overshoot_pct"] == 0.0
+    assert figures["glitch_lsb"] == pytest.approx(0.0, abs=1e-9)
+    assert figures["isupply_ua"] == pytest.approx(200.0, rel=1e-6)
+
+
+def test_enable_figures_need_a_settled_static_copy(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    write_enable(tmp_path, static_drift=1e-5)
+    with pytest.raises(measure.MeasureError):
+        measure.enable_figures(tmp_path)
+
+
+def test_enable_figures_need_the_pin_current(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    write_enable(tmp_path, ipin_name="iother")
+    with pytest.raises(measure.MeasureError):
+        measure.enable_figures(tmp_path)
+
+
+def test_edge_after_a_time():
+    times = ramp(0.0, 6.0, 7)
+    values = [0.0, 1.0, 0.0, 0.0, 1.0, 1.0, 0.0]
+    assert measure.rising_edge(times, values, 0.5) == pytest.approx(0.5)
+    assert measure.rising_edge(times, values, 0.5, after=2.0) == pytest.approx(3.5)
+    with pytest.raises(measure.MeasureError):
+        measure.rising_edge(times, values, 0.5, after=5.0)
