@@ -191,10 +191,15 @@ def excursion(times, amps, start, stop, low, high):
     return max(0.0, max(inside) - high, low - min(inside))
 
 
+# a plateau's current is read this long before its code changes, because the steering cells
+# answer a bit edge within a nanosecond and the last sample of a dwell may already see it
+GUARD = 5e-9
+
+
 def glitch_lsb(times, amps, held, lsb):
     """Largest excursion, in LSB, outside the band between the plateaus of two successive codes.
 
-    Each step is judged from the end of one plateau to the end of the next, against the currents at those ends."""
+    Each step is judged from the end of one plateau to the end of the next, against the currents near those ends."""
     if lsb <= 0:
         raise MeasureError(f"the LSB is {lsb:g}")
     steps = [(before, after) for before, after in zip(held, held[1:]) if abs(after[0] - before[0]) == 1]
@@ -202,7 +207,7 @@ def glitch_lsb(times, amps, held, lsb):
         raise MeasureError("the run holds no step between successive codes")
     worst = 0.0
     for before, after in steps:
-        ends = interpolate(times, amps, before[2]), interpolate(times, amps, after[2])
+        ends = interpolate(times, amps, before[2] - GUARD), interpolate(times, amps, after[2] - GUARD)
         worst = max(worst, excursion(times, amps, before[2], after[2], min(ends), max(ends)))
     return worst / lsb
 
@@ -271,12 +276,12 @@ def enable_figures(folder):
     last = ramp[-1]
     if last[2] < disable or last[0] == 0:
         raise MeasureError("the sink was not running when en fell")
-    disable_band = (0.0, interpolate(times, amps, last[2]))
+    disable_band = (0.0, interpolate(times, amps, last[2] - GUARD))
     disable_glitch = excursion(times, amps, last[2], times[-1], *disable_band) / lsb
     return {
         "i31_ma": 1e3 * final,
-        "i31_end_ma": 1e3 * interpolate(times, amps, top_end),
-        "end_error_pct": 100 * (interpolate(times, amps, top_end) - final) / final,
+        "i31_end_ma": 1e3 * interpolate(times, amps, top_end - GUARD),
+        "end_error_pct": 100 * (interpolate(times, amps, top_end - GUARD) - final) / final,
         "settle_us": 1e6 * settle_time(enable_times, enable_amps, enable, final),
         "overshoot_pct": overshoot_pct(enable_times, enable_amps, enable, final),
         "stair_dnl_lsb": dnl_lsb(steps),
