@@ -150,8 +150,13 @@ def dwells(times, codes):
     return runs
 
 
+# a plateau's current is read this long before its code changes, because the steering cells
+# answer a bit edge within a nanosecond and the last sample of a dwell may already see it
+GUARD = 5e-9
+
+
 def staircase(times, amps, bits, threshold, stop=None):
-    """The current at the end of each code's longest dwell, for codes 0 to 31, decoded from the five bit waveforms.
+    """The current GUARD before the end of each code's longest dwell, for codes 0 to 31, decoded from the five bit waveforms.
 
     Bits that switch a little apart pass through other codes for an instant, so only the longest dwell counts.
     With stop, only samples before that time count."""
@@ -162,7 +167,7 @@ def staircase(times, amps, bits, threshold, stop=None):
     for code, first, last in dwells(times, decode(bits, threshold)):
         dwell = times[last] - times[first]
         if dwell > longest.get(code, -1.0):
-            longest[code], plateau[code] = dwell, amps[last]
+            longest[code], plateau[code] = dwell, interpolate(times, amps, max(times[first], times[last] - GUARD))
     missing = [code for code in range(32) if code not in plateau]
     if missing:
         raise MeasureError(f"the ramp never dwelt at code {missing[0]}")
@@ -189,11 +194,6 @@ def excursion(times, amps, start, stop, low, high):
     if not inside:
         raise MeasureError(f"no sample between {start:g} and {stop:g} s")
     return max(0.0, max(inside) - high, low - min(inside))
-
-
-# a plateau's current is read this long before its code changes, because the steering cells
-# answer a bit edge within a nanosecond and the last sample of a dwell may already see it
-GUARD = 5e-9
 
 
 def glitch_lsb(times, amps, held, lsb):

@@ -187,6 +187,15 @@ def test_staircase_reads_each_code():
     assert measure.dnl_lsb(found) == pytest.approx(50e-6 / ((currents[31] - currents[0]) / 31), rel=1e-6)
 
 
+def test_staircase_reads_before_the_current_answers_an_edge():
+    # the current moves on the last sample of each dwell, before the bits cross the threshold
+    currents = [256e-6 * code for code in range(32)]
+    times, amps, bits = steps(range(32), currents, dwell=20)
+    for index in range(19, len(amps), 20):
+        amps[index] -= 100e-6
+    assert measure.staircase(times, amps, bits, 0.6) == pytest.approx(currents)
+
+
 def test_staircase_ignores_a_passing_code():
     currents = [256e-6 * code for code in range(32)]
     times, amps, bits = steps(range(32), currents, glitch_at=15)
