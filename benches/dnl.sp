@@ -41,7 +41,10 @@ rsettle settleset settle 50
 * the first deck let the step stay at the cap across the cascode's turn-on at the first code,
 * where vc and the unit drains swing by half a volt in 20 ns, and some mismatch samples then
 * stopped with 'timestep too small'.
-.option itl4=30
+* abstol 10 fA: the closed settle switch leaves picoamperes in the filter's rppd strips, which
+* change sign at code edges, and with the default 1 pA some edges at the crossings never
+* converged. Plain resistors in their place, or this tolerance, ran the same edges through.
+.option itl4=30 abstol=1e-14
 
 .control
 set wr_singlescale

@@ -15,10 +15,11 @@ failed=0
 run() {
   local log=$1
   shift
-  if signoff sim "$@" > "$out/$log.log" 2>&1; then
-    grep -h '^row \|runs failed\|error' "$out/$log.log" | sed "s/^/$log: /"
-  else
-    echo "$log: FAILED, see $out/$log.log"
+  signoff sim "$@" > "$out/$log.log" 2>&1
+  local status=$?
+  grep -h '^row \|runs failed\|error\|Timestep' "$out/$log.log" | sed "s/^/$log: /"
+  if [ $status -ne 0 ]; then
+    echo "$log: exit $status, see $out/$log.log"
     failed=$((failed + 1))
   fi
 }
@@ -26,16 +27,13 @@ run() {
 # crossings
 for corner in $crossings; do
   for bench in $benches; do
-    case $bench in
-      fs|dnl) run "$bench.$corner" $config "$bench" --corner "$corner" --samples 0 --at high_range=0,1 ;;
-      *) run "$bench.$corner" $config "$bench" --corner "$corner" ;;
-    esac
+    run "$bench.$corner" $config "$bench" --corner "$corner" --samples 0
   done
 done
 
 # mismatch at the locked corners
 for corner in $locked; do
-  run "dnl_mismatch.$corner" $config dnl --corner "$corner" --samples 30 --at high_range=0,1
+  run "dnl_mismatch.$corner" $config dnl --corner "$corner" --samples 30
 done
 
 echo "crossings: $failed runs failed"
