@@ -40,6 +40,10 @@ The first whole ``signoff run`` drew 30 mismatch samples in each range at tt. Th
 
 Neither was the cause. In the review's runs on the schematic of 2521f37, the shunted deck still lost low-range samples 12 and 21 at ss_cold. Without the shunt (``signoff sim signoff/penrill.toml dnl --corner ss_cold --samples 30 --at high_range=0``) it lost three samples, sample 5 among them, at 0.25 us, just after the first code, where the cascode turns on and ``vc`` and the unit drains swing by about half a volt in 20 ns. The log of sample 5 shows the solver taking 10 ns steps straight across that edge: the deck had relaxed the truncation control (``trtol=30``, ``chgtol=1e-12``), so the step stayed at the cap and Newton then failed to converge from a stale prediction. A dc sweep of one filter strip through zero volts gives a smooth conductance, so the rppd model is not at fault. With ngspice's default truncation control the same sample takes 1 to 2 ns steps across the edge, and all 30 low-range samples at ss_cold ran (``signoff sim signoff/penrill.toml dnl --corner ss_cold --samples 30 --at high_range=0``, schematic of the first circuit: 0.011 to 0.103 LSB, worst sample 12). The shunt and the relaxed tolerances are gone. A run now takes about 30 s of CPU instead of 13 s, above the 15 s that the CPU budget allowed for this deck, which one CI pass pays 60 times at tt.
 
+The circuit with the unit steering cells, the new filter and the extracted array stopped again at two crossings, at 5.6 us in the low range at ss, -20 C and vddio 3.6 V, and at 1.2 us in the high range at ss, -20 C with best-case passives (``signoff sim signoff/crossings/penrill_crossings.toml dnl --corner ss_cold_io36 --samples 0``, and the same at ``ss_cold_bcs``), each on a code edge with 'trouble with node ref'. A step cap of 2 ns and ``method=trap`` did not help. With the four rppd strips of the filter replaced by plain resistors of the same value the first run went through, and so did both runs with ngspice's current tolerance ``abstol`` at 10 fA in place of 1 pA. With the settle switch closed the strips carry picoamperes that change sign at the code edges, which the default tolerance does not resolve. The deck now sets ``abstol=1e-14``, at no measurable cost in CPU time (a run at tt took 123 s with it and 131 s without, on a loaded machine).
+
+The same crossing runs read 0.43 LSB of DNL at ff and -20 C, all of it in the last step and the carries. The steering cells at a fast corner move the current before the bit inputs cross half the supply, so the last sample of a code's dwell had already seen the next code, and at the end of the run the falling bits of the last code were read as code 31. Each plateau is now read 5 ns before its code changes, as the glitch figure already was, and the same run reads 0.005 LSB.
+
 Unit bench row without a core supply
 ------------------------------------
 
