@@ -73,3 +73,13 @@ Filter noise at 10 kHz
 ----------------------
 
 The smaller resistor of the leakage fix raised the noise at 10 kHz, which sits above the filter's pole, from 1320 to 1457 pA/rtHz at tt (``signoff sim signoff/penrill.toml noise --corner tt``, schematic), and the stretch line of 1000 pA/rtHz is missed at every corner (1182 to 1657 pA/rtHz). A trial with 192 pF (26 squares, 0.127 mm2) gave 956 pA/rtHz at ff_hot, but it slows the closed-switch time constant to about 0.43 us against the settle window of 1 us, which the binding enable rows rely on, so 96 pF was kept. At 1 MHz the noise is 31.4 to 39.7 pA/rtHz against the binding 100 pA/rtHz.
+
+Latch in the first unit steering cell
+-------------------------------------
+
+The first unit steering cell was a cross-coupled NAND pair with a pMOS holding each risen gate. Its state made the operating point ambiguous: the ``fs`` deck at tt failed both gmin and source stepping and fell back to a transient solution with ``ga`` at 0.825 V against 0.869 V and a pin current of 5.66 mA against 7.907 mA, and the enable deck's static copy failed the same way. A whole-circuit run with that cell did not finish inside signoff's 20 minutes at tt. The hold devices were removed, so the cell stores nothing, and each gate now falls only once the other gate has passed the threshold of a thick-oxide nMOS. The operating point then solves with dynamic gmin stepping in about 9 s.
+
+Current through the dump switch into vc
+---------------------------------------
+
+While both switches of a cell conduct, the dump switch can lift the unit drain above ``vc``, and current then flows from vdd through the dump switch and backwards through the output switch into ``vc``. A two-cell scratch deck at ff in the low range showed -53 uA a cell. A slow gate fall made it worse, so the fall is now a 1/0.13 um nMOS in series with a 1/0.45 um thick-oxide wait device, which brought the high-range carry glitch at ff_hot to 1.93 LSB (``signoff sim signoff/penrill.toml enable --corner ff_hot``, schematic). A narrower dump switch made the carry error four to five times worse at ss and tt, so both switches stay equal.
