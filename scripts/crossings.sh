@@ -27,7 +27,11 @@ run() {
 # crossings
 for corner in $crossings; do
   for bench in $benches; do
-    run "$bench.$corner" $config "$bench" --corner "$corner" --samples 0
+    # the dnl row judges mismatch samples, so its ranges are named here
+    case $bench in
+      dnl) run "$bench.$corner" $config "$bench" --corner "$corner" --samples 0 --at high_range=0,1 ;;
+      *) run "$bench.$corner" $config "$bench" --corner "$corner" --samples 0 ;;
+    esac
   done
 done
 
