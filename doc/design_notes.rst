@@ -83,3 +83,8 @@ Current through the dump switch into vc
 ---------------------------------------
 
 While both switches of a cell conduct, the dump switch can lift the unit drain above ``vc``, and current then flows from vdd through the dump switch and backwards through the output switch into ``vc``. A two-cell scratch deck at ff in the low range showed -53 uA a cell. A slow gate fall made it worse, so the fall is now a 1/0.13 um nMOS in series with a 1/0.45 um thick-oxide wait device, which brought the high-range carry glitch at ff_hot to 1.93 LSB (``signoff sim signoff/penrill.toml enable --corner ff_hot``, schematic). A narrower dump switch made the carry error four to five times worse at ss and tt, so both switches stay equal.
+
+Carry glitches in the low range
+-------------------------------
+
+After a range change to low while enabled, the carries still glitch beyond the 2 LSB row ``low_glitch``: 2.6 LSB at tt and 6.7 LSB at ff_hot, worst at 15 to 16, then 23 to 24 (3.3 LSB) and 7 to 8 (2.8 LSB) at ff_hot (``signoff sim signoff/penrill.toml enable_low --corner ff_hot``, extracted array). In the low range a unit carries 64 uA, so the output switch's gate-source voltage is small, and ``vc`` sits below vdd minus the switch threshold, so the output switch runs in triode. Each unit drain then swings by 0.15 to 0.45 V between its dump state and its output state, and the charge of those drains passes through ``vc`` when 16 cells change together. The high range is not affected in the same way (1.38 LSB at ff_hot, ``enable`` on the extracted array). A fix needs the dump switches to drain into a node held near ``vc`` (for example a second cascode from the ``vcas`` bias) or a ``vc`` that follows vdd. It is not built yet, and the row is listed in ``signoff/pending``.
