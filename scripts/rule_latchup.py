@@ -6,6 +6,8 @@ import sys
 
 import klayout.db as db
 
+from gds_input import RuleError, load
+
 ACTIV = (1, 0)
 PSD = (14, 0)
 NWELL = (31, 0)
@@ -13,21 +15,6 @@ REACH_UM = 20.0
 # the circle is inscribed in the reach, so a point near its limit is judged strictly
 CIRCLE_POINTS = 64
 
-
-class RuleError(Exception):
-    pass
-
-
-def load(path):
-    layout = db.Layout()
-    try:
-        layout.read(path)
-    except RuntimeError as error:
-        raise RuleError(f"{path}: {error}") from None
-    tops = layout.top_cells()
-    if len(tops) != 1:
-        raise RuleError(f"{path}: {len(tops)} top cells, one expected")
-    return layout, tops[0]
 
 
 def region(layout, cell, pair):

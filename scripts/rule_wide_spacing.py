@@ -5,6 +5,8 @@ import sys
 
 import klayout.db as db
 
+from gds_input import RuleError, load
+
 # layer, width above which a line is wide, run above which the space applies, least space (um)
 RULES = [
     ("Metal1", (8, 0), 0.3, 1.0, 0.22),
@@ -20,21 +22,6 @@ RULES = [
     ("TopMetal2", (134, 0), 5.0, 50.0, 5.0),
 ]
 
-
-class RuleError(Exception):
-    pass
-
-
-def load(path):
-    layout = db.Layout()
-    try:
-        layout.read(path)
-    except RuntimeError as error:
-        raise RuleError(f"{path}: {error}") from None
-    tops = layout.top_cells()
-    if len(tops) != 1:
-        raise RuleError(f"{path}: {len(tops)} top cells, one expected")
-    return layout, tops[0]
 
 
 def wide_parts(metal, width):
