@@ -44,6 +44,8 @@ The circuit with the unit steering cells, the new filter and the extracted array
 
 The same crossing runs read 0.43 LSB of DNL at ff and -20 C, all of it in the last step and the carries. The steering cells at a fast corner move the current before the bit inputs cross half the supply, so the last sample of a code's dwell had already seen the next code, and at the end of the run the falling bits of the last code were read as code 31. Each plateau is now read 5 ns before its code changes, as the glitch figure already was, and the same run reads 0.005 LSB.
 
+The whole CI run of commit af96a76, with the extracted array and the unit steering cells, still lost 7 of the 60 samples at tt (high range, samples 2, 3, 6, 8, 17, 25 and 27), each with 'timestep too small' at node ``ref``, with the 10 fA tolerance in place. The 53 that ran give at most 0.081 LSB. The cause on this circuit is not found yet, and the row is listed in ``signoff/pending``.
+
 Unit bench row without a core supply
 ------------------------------------
 

@@ -137,4 +137,4 @@ The netlists and waveforms of the first circuit were read on the schematic with 
    * - Low-range DNL samples 12 and 21 stopped at ss_cold with 'timestep too small'.
      - moderate
      - The deck's relaxed truncation control was the cause, and it is back at ngspice's default.
-     - ``make crossings``, which runs the 30-sample DNL in both ranges at every corner, recorded in the design notes.
+     - ``make crossings``, which runs the 30-sample DNL in both ranges at every corner. On the present circuit 7 of 60 samples still stop at tt, and the run at the other corners has not finished, so the case stays listed.
