@@ -90,3 +90,8 @@ Carry glitches in the low range
 -------------------------------
 
 After a range change to low while enabled, the carries still glitch beyond the 2 LSB row ``low_glitch``: 2.6 LSB at tt and 6.7 LSB at ff_hot, worst at 15 to 16, then 23 to 24 (3.3 LSB) and 7 to 8 (2.8 LSB) at ff_hot (``signoff sim signoff/penrill.toml enable_low --corner ff_hot``, extracted array). In the low range a unit carries 64 uA, so the output switch's gate-source voltage is small, and ``vc`` sits below vdd minus the switch threshold, so the output switch runs in triode. Each unit drain then swings by 0.15 to 0.45 V between its dump state and its output state, and the charge of those drains passes through ``vc`` when 16 cells change together. The high range is not affected in the same way (1.38 LSB at ff_hot, ``enable`` on the extracted array). A fix needs the dump switches to drain into a node held near ``vc`` (for example a second cascode from the ``vcas`` bias) or a ``vc`` that follows vdd. It is not built yet, and the row is listed in ``signoff/pending``.
+
+Drawing the array
+-----------------
+
+Four failures were met while the array was drawn, each in ``signoff extract signoff/penrill_array.toml`` or ``signoff run signoff/penrill_array.toml``. In the first two-finger test every port came out shorted, because Magic's ``getcell`` places a cell by its bounding box and not its origin, so every finger sat 2.1 um too high; the script now places each finger with ``getcell finger child 0 0``. DRC then failed on Slt.c.TM1, a TopMetal1 plane wider than 30 um without a slit, so the vss plane is opened between rows. The array's own row at first failed with 'penrill_asc has no layout yet', because the ratio deck's reference pair used the ``penrill_asc`` subcircuit; the pair is now typed from kit devices of the same sizes. Last, the dummies' inner nodes floated, which made the extracted high-range DNL run take 36.3 s of ngspice time against 26.3 s with every dummy terminal on vss (the same deck run by hand at tt), so every dummy terminal is now tied to vss. The extraction with wire resistance gives a diode-to-unit vss difference of 3.7 uV at tt against the 0.5 mV budget.
