@@ -44,6 +44,9 @@ rsettle settleset settle 50
 * abstol 10 fA: the closed settle switch leaves picoamperes in the filter's rppd strips, which
 * change sign at code edges, and with the default 1 pA some edges at the crossings never
 * converged. Plain resistors in their place, or this tolerance, ran the same edges through.
+* With the first unit steering cells, whose falling gates dropped within a few ns of the rising
+* gates passing 0.7 V, 7 of 30 mismatch samples at tt still stopped 3 to 4 ns after a code edge.
+* The cells now hand over more slowly, and all 60 ran (design notes, 'DNL samples that stop').
 .option itl4=30 abstol=1e-14
 
 .control

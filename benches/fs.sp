@@ -39,10 +39,13 @@ let vc = v(xdut.vc)
 print iref_ua vga vc
 wrdata fs_point.txt v(xdut.d0) v(xdut.d1) v(xdut.d2) v(xdut.d3) v(xdut.d4)
 alter vprobegate dc = vga
-dc vprobe 0 1.2 0.005
+* each point solves the whole circuit again, so the steps are as coarse as the figures allow:
+* 10 mV moves the interpolated knee by under 1 mV, and the pin current is monotonic in the
+* pin voltage, so 0.1 V steps keep its end points and the 2.0 V point
+dc vprobe 0 1.2 0.01
 let iprobe = -i(vprobe)
 wrdata fs_knee.txt v(probe) iprobe
-dc vpin 1.1 3.0 0.05
+dc vpin 1.1 3.0 0.1
 let ipin = -i(vpin)
 wrdata fs_sweep.txt v(pin) ipin
 .endc

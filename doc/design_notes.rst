@@ -44,7 +44,16 @@ The circuit with the unit steering cells, the new filter and the extracted array
 
 The same crossing runs read 0.43 LSB of DNL at ff and -20 C, all of it in the last step and the carries. The steering cells at a fast corner move the current before the bit inputs cross half the supply, so the last sample of a code's dwell had already seen the next code, and at the end of the run the falling bits of the last code were read as code 31. Each plateau is now read 5 ns before its code changes, as the glitch figure already was, and the same run reads 0.005 LSB.
 
-The whole CI run of commit af96a76, with the extracted array and the unit steering cells, still lost 7 of the 60 samples at tt (high range, samples 2, 3, 6, 8, 17, 25 and 27), each with 'timestep too small' at node ``ref``, with the 10 fA tolerance in place. The 53 that ran give at most 0.081 LSB. The cause on this circuit is not found yet, and the row is listed in ``signoff/pending``.
+The whole CI run of commit af96a76, with the extracted array and the unit steering cells, still lost 7 of the 60 samples at tt (high range, samples 2, 3, 6, 8, 17, 25 and 27), each with 'timestep too small' at node ``ref``, with the 10 fA tolerance in place. The 53 that ran give at most 0.081 LSB. The next entry follows them to the end.
+
+DNL samples that stop
+---------------------
+
+The seven samples were rerun by hand from the run folders of ``signoff sim signoff/penrill.toml dnl --corner tt --samples 30 --at high_range=1`` (main at 9e3b8a4, extracted array), which lost the same seven. Each stopped 3 to 4 ns after a code edge (11 to 12, 14 to 15, 19 to 20, 20 to 21, 21 to 22, 23 to 24), single-bit edges among them, with the step cut to 1.25e-20 s. The node voltages saved up to the stop show nothing out of the ordinary: the rising switch gates near 0.5 V and rising, ``ref`` and ``ga`` within 2 uV of each other. Every change that was tried moved the stop rather than removing it. Plain resistors in place of the four rppd strips ran 6 of the 7 through and stopped sample 27 at 2.40 us. The rppd model without its velocity saturation (``ecrit=0``) ran 6 and stopped sample 8, and the model forced linear (``sw_lin=1``) ran 6 and stopped sample 25. On sample 27 alone, a 5 ns or 2 ns step cap, 2 ns edges, ``gmin=1e-14`` and ``chgtol=1e-16`` ran it through, while ``itl4=100`` stopped it at 4.80 us, ``method=trap`` at 5.80 us and the default 1 pA ``abstol`` at 2.40 us. The stop follows the transient's step control at a handover of the steering cells rather than any one model, and a deck tuned to these seven samples would stop on others.
+
+An operating point a code was tried next, since DNL is a static figure. With the settle switch open it failed at code 6 of sample 13: ngspice stepped gmin and the sources in vain and fell back to a transient operating point, which read 0.95 mA for 1.55 mA (2.32 LSB) because ``ga`` sat 63 mV under ``ref``. With the switch closed, 4 of 30 samples still fell back at one code each, and with a first guess of 0.8 V on the filter's nodes (``.nodeset``) 3 of 60 did. Longer iteration limits (``itl1`` of 500 and 1000, 40 source steps) and classic gmin stepping in 20 steps did not cure sample 5. A transient fallback is not a proof of a dc solution, so that deck was dropped.
+
+In the first unit steering cells a falling switch gate was pulled down through a 1/0.45 um thick-oxide wait device as soon as the rising gate passed its threshold. At the stop of sample 27, rerun with plain resistors and every node saved, the rising gates stood near 0.5 V and the nodes above the wait devices were charging, so the fast fall was about to start. The cells of the entry 'Carry glitches in the low range' wait with a weak 0.3/1.5 um device, so the falling gate starts only near the top of the rise. With those cells and the transient deck unchanged, all 60 samples at tt ran: 0.008 to 0.079 LSB, worst in the low range, about 80 s of CPU a run (``signoff sim signoff/penrill.toml dnl --corner tt --samples 30 --at high_range=0,1``, extracted array), where 7 had stopped with the first cells. The stops therefore came with the first cells' fast handover, and the deck's analysis is unchanged. The other corners are in the entry on the crossings.
 
 Unit bench row without a core supply
 ------------------------------------
@@ -89,7 +98,15 @@ While both switches of a cell conduct, the dump switch can lift the unit drain a
 Carry glitches in the low range
 -------------------------------
 
-After a range change to low while enabled, the carries still glitch beyond the 2 LSB row ``low_glitch``: 2.6 LSB at tt and 6.7 LSB at ff_hot, worst at 15 to 16, then 23 to 24 (3.3 LSB) and 7 to 8 (2.8 LSB) at ff_hot (``signoff sim signoff/penrill.toml enable_low --corner ff_hot``, extracted array). In the low range a unit carries 64 uA, so the output switch's gate-source voltage is small, and ``vc`` sits below vdd minus the switch threshold, so the output switch runs in triode. Each unit drain then swings by 0.15 to 0.45 V between its dump state and its output state, and the charge of those drains passes through ``vc`` when 16 cells change together. The high range is not affected in the same way (1.38 LSB at ff_hot, ``enable`` on the extracted array). A fix needs the dump switches to drain into a node held near ``vc`` (for example a second cascode from the ``vcas`` bias) or a ``vc`` that follows vdd. It is not built yet, and the row is listed in ``signoff/pending``.
+After a range change to low while enabled, the carries glitched beyond the 2 LSB row ``low_glitch``: 2.6 LSB at tt and 6.7 LSB at ff_hot, worst at 15 to 16, then 23 to 24 (3.3 LSB) and 7 to 8 (2.8 LSB) at ff_hot (``signoff sim signoff/penrill.toml enable_low --corner ff_hot``, extracted array, main at 9e3b8a4). In the low range ``vc`` sits below vdd minus the switch threshold, so the output switch runs in triode, and each unit drain moved by 0.15 to 0.45 V between its dump state (the dump switch saturated from vdd) and its output state.
+
+Three attempts followed, each recorded with its run.
+
+1. The dump switches now drain into ``vdump``, held by a copy of the output cascode on a copy of its bias (``penrill_cascode``), so a unit drain sits at about the same voltage in both states: 12 to 14 mV apart at 15 to 16 instead of 0.15 to 0.45 V (operating points of the core at codes 15 and 16, tt and ff_hot, written by hand in a scratch folder). ``enable_low`` at tt then still read 2.41 LSB, so the drain swing had not been the main cause. A scratch deck of the core stepping 15 to 16 and back in the low range (bits through 50 ohm with 1 ns edges, 11 s a run) read 2.44 LSB at tt like the whole circuit, and its waveforms showed the cause: each falling switch gate began to fall once the rising gate passed the fast wait device's threshold near 0.7 V, and the two gates met near 0.95 V, where neither switch carries 64 uA with 0.72 V on the unit drain. The unit drains fell to 0.53 V, and their recharge from ``vc`` gave +3.45 LSB for about 2 ns.
+2. With ``vdump`` at ``vc`` both switches may conduct together, so the falling gate now waits longer: the wait device is a weak 0.3/1.5 um thick-oxide nMOS and the rise a 0.3/1.5 um pMOS. The scratch deck then read at most 0.66 LSB at tt but 1.79 LSB at ff_hot. There both switches conduct in triode at the top of the handover, and the unit current splits between ``vc`` and ``vdump`` by their voltages: ``vdump`` sat 11 to 34 mV under ``vc`` at 15 to 16, since the dump cascode has 0.5 V across it where the output cascode has 1.2 V.
+3. The dump cascode's replica is now 5 um wide against the output's 8 um, which puts ``vdump`` 3 mV above ``vc`` at code 15 and 9 mV above at code 16 (tt), where it sat 21 and 15 mV under. The scratch deck read at most 0.83 LSB at every corner in both ranges at 15 to 16. ``enable_low`` on the extracted array then gave 0.65 LSB at tt, 0.41 at ss_cold, 0.31 at ss_hot and 2.10 at ff_hot (``signoff sim signoff/penrill.toml enable_low --corner tt,ss_cold,ss_hot,ff_hot``), and ``enable`` kept its row ``glitch`` at 0.25 to 1.46 LSB (same command for ``enable``).
+
+At ff_hot the worst carries are now those away from mid-scale: +1.74 LSB at 3 to 4, +1.86 at 7 to 8, -2.03 at 23 to 24 and -2.10 at 27 to 28, and the scratch deck gives the same figures. The split is still the cause: the cascodes run in weak inversion in the low range, so ``vc`` and ``vdump`` follow the logarithm of their own currents, and at ff_hot they differ by 108 mV at code 27 (27 units to ``vc``, 4 to ``vdump``) and by -80 mV at code 4 (operating points in the same scratch folder), which no fixed offset cancels. A fix needs switches that stay saturated while both conduct, which a crossing near ``vc`` plus the switch threshold gives (near 1.1 V at ff_hot, but above 1.15 V at tt so that the unit drains do not fall), or a ``vdump`` servoed to ``vc``, which is a feedback amplifier with a stability row of its own. Neither is built, and the row stays listed with its best figure, 2.10 LSB.
 
 Drawing the array
 -----------------

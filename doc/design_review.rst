@@ -109,7 +109,7 @@ The netlists and waveforms of the first circuit were read on the schematic with 
    * - At every major carry the pin current dipped 6.1 to 6.9 LSB and peaked 3.5 to 5.2 LSB for about 2 ns, because bit 4's wide gate rose after bits 0 to 3 fell, and a pair with both switches on split its current between ``vc`` and vdd.
      - serious
      - Bit n is 2^n copies of one unit steering cell with its own make-before-break driver, so every gate sees the same load and edge.
-     - The project's row ``glitch`` in ``enable`` (ramping up and down), 2 LSB, met. The row ``low_glitch`` in ``enable_low`` is still missed in the low range and is listed in ``signoff/pending``.
+     - The project's row ``glitch`` in ``enable`` (ramping up and down), 2 LSB, met. In the low range the dump switches now drain into ``vdump``, held by a copy of the output cascode, and each falling gate waits for the rising one; the row ``low_glitch`` in ``enable_low`` is met at tt, ss_cold and ss_hot but missed at ff_hot (2.10 LSB after three recorded attempts) and is listed in ``signoff/pending``.
    * - At ss, 85 C and vdd 1.08 V the unit drains sat 20 mV under the finger's knee.
      - serious
      - Unit steering cells with a lower gate-source voltage at the bit current, and ``vc`` held at 0.70 V or more by a thin-oxide level in the cascode's replica.
@@ -136,5 +136,5 @@ The netlists and waveforms of the first circuit were read on the schematic with 
      - The sequencer testbench (listed) and the same Icarus run.
    * - Low-range DNL samples 12 and 21 stopped at ss_cold with 'timestep too small'.
      - moderate
-     - The deck's relaxed truncation control was the cause, and it is back at ngspice's default.
-     - ``make crossings``, which runs the 30-sample DNL in both ranges at every corner. On the present circuit 7 of 60 samples still stop at tt, and the run at the other corners has not finished, so the case stays listed.
+     - The deck's relaxed truncation control was the first cause, and it is back at ngspice's default. On the unit steering cells 7 of 60 samples at tt still stopped, each as a falling gate's fast wait device turned on; with the slower handover of the low-range glitch repair all 60 run.
+     - The row ``dnl`` at tt in CI, and ``make crossings``, which runs the 30-sample DNL in both ranges at every corner (design notes, 'Crossings on the present circuit').

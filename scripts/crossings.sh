@@ -37,7 +37,7 @@ done
 
 # mismatch at the locked corners
 for corner in $locked; do
-  run "dnl_mismatch.$corner" $config dnl --corner "$corner" --samples 30
+  run "dnl_mismatch.$corner" $config dnl --corner "$corner" --samples 30 --at high_range=0,1
 done
 
 echo "crossings: $failed runs failed"

@@ -1,5 +1,5 @@
-* output cascode with its replica bias
-.subckt penrill_cascode vc pin ga cas_off low_range vdd vddio vss
+* output cascode with its replica bias, and the dump cascode with its own
+.subckt penrill_cascode vc vdump pin ga cas_off vdd_absent low_range vdd vddio vss
 
 * output device, 124 fingers of 8 um, about 0.12 V overdrive at 7.94 mA
 xcas pin vcas vc vss sg13_hv_nmos w=992u l=0.45u ng=124
@@ -36,8 +36,35 @@ xselect3 level3 low_range_n vss vss sg13_lv_nmos w=4u l=0.13u
 * sinks the replica current with vcas near 10 mV while the sink is off or vdd is absent
 xoff vcas cas_off vss vss sg13_hv_nmos w=4u l=0.45u
 
+* dump cascode
+* The dumped current flows to vdd through a copy of the output device on a copy of its bias,
+* so vdump sits where vc sits at the same current, and the two meet at the major carry. It
+* stays on while the sink is disabled or at code 0, so the array keeps its operating point,
+* and its drain at vdd leaves it 0.25 V or more (ss_hot, every unit dumped) against about 0.12 V
+* of overdrive at full scale.
+xdump vdd vcasd vdump vss sg13_hv_nmos w=992u l=0.45u ng=124
+xmirror_dump vcasd mirror vddio vddio sg13_hv_pmos w=20u l=1u ng=2
+* 5 um where the output's replica has 8 um: the dump cascode has 0.5 V across it where the
+* output has 1.2 V, and with an equal replica vdump sat 11 to 34 mV under vc at the major
+* carry. While both switches of a cell conduct, that offset tilts the unit's split toward vc,
+* and over 31 cells it moved the pin by about 1.5 LSB in the low range at ff_hot.
+xreplica_dump vcasd vcasd vcrepd vss sg13_hv_nmos w=5u l=0.45u
+* the same four diodes and switches as the output's level
+xleveld0 vcrepd vcrepd leveld0 vss sg13_lv_nmos w=1.35u l=3u
+xleveld1 vcrepd vcrepd leveld1 vss sg13_lv_nmos w=1.35u l=3u
+xleveld2 vcrepd vcrepd leveld2 vss sg13_lv_nmos w=1.35u l=3u
+xleveld3 vcrepd vcrepd leveld3 vss sg13_lv_nmos w=1.35u l=3u
+xkeepd0 leveld0 vdd vss vss sg13_lv_nmos w=4u l=0.13u
+xselectd1 leveld1 low_range_n vss vss sg13_lv_nmos w=4u l=0.13u
+xselectd2 leveld2 low_range_n vss vss sg13_lv_nmos w=4u l=0.13u
+xselectd3 leveld3 low_range_n vss vss sg13_lv_nmos w=4u l=0.13u
+* With vdd absent the level switches are off, and this sinks the copy's current so that vcasd
+* stays low and no gate-source voltage above the kit's rating appears on the dump cascode.
+xabsent vcasd vdd_absent vss vss sg13_hv_nmos w=4u l=0.45u
+
 * wire loads
 xc_vcas vcas vss cparasitic c=60f
+xc_vcasd vcasd vss cparasitic c=60f
 xc_mirror mirror vss cparasitic c=20f
 xc_select low_range_n vss cparasitic c=5f
 .ends penrill_cascode

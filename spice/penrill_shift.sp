@@ -1,5 +1,6 @@
-* level shifter for the cascode enable, cas_off high while the sink is off or vdd is absent
-.subckt penrill_shift cas_en cas_off vdd vddio vss
+* level shifter for the cascode enable, cas_off high while the sink is off or vdd is absent,
+* vdd_absent high while vdd is absent
+.subckt penrill_shift cas_en cas_off vdd_absent vdd vddio vss
 
 xinv cas_en_n cas_en vdd vss sg13g2_inv_1
 
@@ -13,10 +14,10 @@ xload_on cas_on cas_off vddio vddio sg13_hv_pmos w=0.5u l=1u
 
 * vdd detector
 * a long pmos trickle that the vdd-gated nmos overrides whenever vdd is up. With vdd down,
-* absent rises to vddio and forces the pair to cas_off high.
-xtrickle absent vss vddio vddio sg13_hv_pmos w=0.3u l=20u
-xsense absent vdd vss vss sg13_hv_nmos w=2u l=0.45u
-xforce cas_on absent vss vss sg13_hv_nmos w=2u l=0.45u
+* vdd_absent rises to vddio and forces the pair to cas_off high.
+xtrickle vdd_absent vss vddio vddio sg13_hv_pmos w=0.3u l=20u
+xsense vdd_absent vdd vss vss sg13_hv_nmos w=2u l=0.45u
+xforce cas_on vdd_absent vss vss sg13_hv_nmos w=2u l=0.45u
 
 * power-up hold
 * cas_off follows vddio from 0 V through this cmim, so the pull-down on vcas turns on
