@@ -108,6 +108,20 @@ Three attempts followed, each recorded with its run.
 
 At ff_hot the worst carries are now those away from mid-scale: +1.74 LSB at 3 to 4, +1.86 at 7 to 8, -2.03 at 23 to 24 and -2.10 at 27 to 28, and the scratch deck gives the same figures. The split is still the cause: the cascodes run in weak inversion in the low range, so ``vc`` and ``vdump`` follow the logarithm of their own currents, and at ff_hot they differ by 108 mV at code 27 (27 units to ``vc``, 4 to ``vdump``) and by -80 mV at code 4 (operating points in the same scratch folder), which no fixed offset cancels. A fix needs switches that stay saturated while both conduct, which a crossing near ``vc`` plus the switch threshold gives (near 1.1 V at ff_hot, but above 1.15 V at tt so that the unit drains do not fall), or a ``vdump`` servoed to ``vc``, which is a feedback amplifier with a stability row of its own. Neither is built, and the row stays listed with its best figure, 2.10 LSB.
 
+Crossings on the present circuit
+--------------------------------
+
+``make crossings`` on the circuit of commit 4b804f9 (extracted array, every other block schematic), with the script of the commit after it, which runs the benches side by side, ran each block's shortest bench at the five crossings of ``signoff/crossings/penrill_crossings.toml`` and the 30-sample DNL in both ranges at the four locked corners. The target prints its summary to ``build/crossings.txt``, which is not committed. The crossings gave:
+
+- ``fs``: full scale 7.904 to 7.915 mA (high) and 1.981 to 1.987 mA (low); drain margin 137 mV or more; compliance 0.029 to 0.102 %. The stretch row ``compliance_tight`` (0.1 %) is missed at ff, -20 C, 1.32 V in the low range, 0.1017 %, and ``vc_window`` at the same crossing, 0.650 V (high) and 0.667 V (low) against 0.70 V, as before. Both are listed.
+- ``noise``: 31.9 to 38.2 pA/rtHz at 1 MHz; the stretch line at 10 kHz is missed everywhere, up to 1704 pA/rtHz at ff, -20 C (listed).
+- ``unit``: A-SC over S-SC output resistance 5.11 or more.
+- ``stress``: every lv terminal pair at 1.32 V or less, cascode gate-source 1.08 V or less, gate-drain and drain-source 3.595 and 3.600 V against 3.6 V, current into an absent vdd 0.0004 uA or less, pin leakage 0.023 uA or less.
+- ``poweron``: pin current 0.27 uA or less, ``vcas`` 0.126 V or less.
+- ``dnl`` without mismatch, both ranges: every run went through, 0.0004 to 0.0036 LSB.
+
+The 30-sample DNL ran every one of its 240 runs through (30 samples, both ranges, four corners): worst 0.082 LSB (ss_cold, low range, sample 5). By corner and range, the worst sample gives 0.079 and 0.047 LSB at tt (low, high), 0.082 and 0.047 at ss_cold, 0.068 and 0.038 at ss_hot, and 0.071 and 0.043 at ff_hot. The ``fs`` call of the target exits non-zero on the two listed misses above, so the target ends with one failed run.
+
 Drawing the array
 -----------------
 
