@@ -122,6 +122,11 @@ Crossings on the present circuit
 
 The 30-sample DNL ran every one of its 240 runs through (30 samples, both ranges, four corners): worst 0.082 LSB (ss_cold, low range, sample 5). By corner and range, the worst sample gives 0.079 and 0.047 LSB at tt (low, high), 0.082 and 0.047 at ss_cold, 0.068 and 0.038 at ss_hot, and 0.071 and 0.043 at ff_hot. The ``fs`` call of the target exits non-zero on the two listed misses above, so the target ends with one failed run.
 
+Operating points of the fs bench that fell back
+-----------------------------------------------
+
+The whole CI run of 6a89206 printed the note that an operating point of the ``fs`` bench converged only by ngspice's transient fallback. Its run folders name 7 of the 248 runs, all mismatch samples: ff_hot low range samples 2, 3, 4 and 21, ss_cold high range sample 9, ss_hot low range sample 21 and tt low range sample 22. The deck's first ``op``, with the settle switch open, gave up its gmin and source stepping there, as the DNL operating points did (entry 'DNL samples that stop'). The rows on those samples, ``fs_high_mismatch`` and ``fs_low_mismatch``, read ``i_fs_ma`` from the dc sweep of the pin, and each log shows one fallback, at that first operating point, so every sweep point converged as a dc solution; their values (1.971 to 2.000 mA low, 7.967 mA high) lie inside the spread of the other samples. What the deck takes from that first operating point alone, ``vga``, ``vc`` and the unit drains behind ``vc_window`` and ``drain_margin``, is judged only on the runs without mismatch, where no fallback occurred, so no row rests on an unsettled solution. The first operating point has not been made to converge in those seven samples.
+
 Drawing the array
 -----------------
 
