@@ -56,16 +56,18 @@ xpass_p on_d vss on vdd sg13_lv_pmos w=0.5u l=0.13u
 * output stages, make before break
 * A gate falls only once the other gate has risen near vdd: its pull-down runs through a weak
 * thick-oxide wait device gated by the other gate, which passes little current until that gate
-* is well above its threshold. Both switches then conduct together for a few ns, which is
-* harmless because vdump sits at vc: the unit current splits between the two and the pin stays
-* between the two codes. A faster fall (a 1/0.45 wait device) let the falling gate drop to the
+* is well above its threshold. Both switches then conduct together for some ns, which costs
+* little while vdump sits near vc: the unit current splits between the two, and the pin stays
+* between the two codes except where vc and vdump part at fast corners (design notes, 'Carry
+* glitches in the low range'). A faster fall (a 1/0.45 wait device) let the falling gate drop to the
 * rising one's level, about 0.95 V, where neither switch carries the unit current at 0.72 V on
 * the drain: the unit drains fell by 0.2 V, and their recharge from vc gave the low-range carry
 * glitch of 2.4 LSB at tt. A pmos that held each risen gate would close a latch, and the
 * operating point of the fs and noise decks then fails, so there is none.
-* rise: 0.3/1.5 charges the switch gate in about 8 ns, so the gate-drain feedthrough of 16
-* rising gates stays under 1 LSB of the low range
-* fall: 1/0.13 under a 0.3/1.5 thick-oxide wait device, about 15 ns once triggered
+* rise: 0.3/1.5 charges the switch gate in about 15 ns (10 to 90 %, tt), so the gate-drain
+* feedthrough of 16 rising gates stays under 1 LSB of the low range
+* fall: 1/0.13 under a 0.3/1.5 thick-oxide wait device, about 22 ns (90 to 10 %, tt), starting
+* some 20 ns after the bit edge, once the rising gate is near vdd
 xon_rise gate_on on_n vdd vdd sg13_lv_pmos w=0.3u l=1.5u
 xon_fall gate_on on_n on_x vss sg13_lv_nmos w=1u l=0.13u
 xon_wait on_x gate_off vss vss sg13_hv_nmos w=0.3u l=1.5u
@@ -76,8 +78,8 @@ xoff_wait off_x gate_on vss vss sg13_hv_nmos w=0.3u l=1.5u
 * switches
 * 28/1 carries the 256 uA unit with 0.58 V gate-source at ss, 85 C, 1.08 V, with body effect.
 * Both switches are equal, and the dump switch drains into vdump, which the dump cascode holds
-* where vc sits at the same current: the unit drain then stays put between the two states,
-* whether the switches are saturated or, with vc under vdd minus their threshold, in triode.
+* near vc: the unit drain then moves by 4 mV between the two states at codes 15 and 16 (tt, low
+* range), where it moved by 0.15 to 0.45 V with the dump switch drained into vdd.
 xon vc gate_on d vss sg13_lv_nmos w=28u l=1u ng=4
 xoff vdump gate_off d vss sg13_lv_nmos w=28u l=1u ng=4
 
