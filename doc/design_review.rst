@@ -136,5 +136,5 @@ The netlists and waveforms of the first circuit were read on the schematic with 
      - The sequencer testbench (listed) and the same Icarus run.
    * - Low-range DNL samples 12 and 21 stopped at ss_cold with 'timestep too small'.
      - moderate
-     - The deck's relaxed truncation control was the first cause, and it is back at ngspice's default. On the unit steering cells 7 of 60 samples at tt still stopped, each as a falling gate's fast wait device turned on; with the slower handover of the low-range glitch repair all 60 run.
+     - The deck's relaxed truncation control was the first cause, and it is back at ngspice's default. On the unit steering cells 7 of 60 samples at tt still stopped, each 3 to 4 ns after a code edge; in the one stop whose nodes were saved (sample 27) the falling gates' fast wait devices were about to turn on. With the slower handover of the low-range glitch repair all 60 run.
      - The row ``dnl`` at tt in CI, and ``make crossings``, which runs the 30-sample DNL in both ranges at every corner: all 240 runs went through on commit 4b804f9, at most 0.082 LSB (design notes, 'Crossings on the present circuit').

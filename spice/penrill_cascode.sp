@@ -40,8 +40,8 @@ xoff vcas cas_off vss vss sg13_hv_nmos w=4u l=0.45u
 * The dumped current flows to vdd through a copy of the output device on a copy of its bias,
 * so vdump sits where vc sits at the same current, and the two meet at the major carry. It
 * stays on while the sink is disabled or at code 0, so the array keeps its operating point,
-* and its drain at vdd leaves it 0.25 V or more (ss_hot, every unit dumped) against about 0.12 V
-* of overdrive at full scale.
+* and its drain at vdd leaves it 0.25 V at ss_hot with every unit dumped in the high range (the
+* one operating point checked), against about 0.12 V of overdrive at full scale.
 xdump vdd vcasd vdump vss sg13_hv_nmos w=992u l=0.45u ng=124
 xmirror_dump vcasd mirror vddio vddio sg13_hv_pmos w=20u l=1u ng=2
 * 5 um where the output's replica has 8 um: the dump cascode has 0.5 V across it where the
