@@ -3,7 +3,7 @@ PYTHON ?= python3
 PYTHON_EXE ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all build array layout picture seq signoff rules pytest test crossings tail clean
+.PHONY: all build array layout picture seq signoff rules pytest test crossings tail linearity spectrum clean
 
 all: build
 	signoff sim signoff/penrill.toml enable --corner tt
@@ -50,6 +50,13 @@ crossings: build
 # tail of the code-31 current after the settle switch opens, about 300 us a corner, outside CI
 tail: build
 	for corner in tt ss_cold ss_hot ff_hot; do signoff sim signoff/penrill.toml tail --corner $$corner || exit 1; done
+
+# records from the model, with its parameters from the block simulations at each corner (outside CI)
+linearity: build
+	$(PYTHON) model/records.py linearity
+
+spectrum: build
+	$(PYTHON) model/records.py spectrum
 
 clean:
 	rm -rf build spec

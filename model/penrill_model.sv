@@ -22,7 +22,8 @@ module penrill_model #(
   parameter real PoleOpen   = 3.5e3,
 
   // relative change of the unit current once leakage flows through the open filter resistor
-  parameter real LeakageOffset = 0.0,
+  parameter real LeakageOffsetHigh = 0.0,
+  parameter real LeakageOffsetLow  = 0.0,
 
   parameter real Step = 5.0
 ) (
@@ -70,7 +71,8 @@ module penrill_model #(
   real tau;
 
   always #(Step) begin
-    unit_target  = (low_range ? LsbLow : LsbHigh) * (settle ? 1.0 : 1.0 + LeakageOffset);
+    if (low_range) unit_target = LsbLow * (settle ? 1.0 : 1.0 + LeakageOffsetLow);
+    else unit_target = LsbHigh * (settle ? 1.0 : 1.0 + LeakageOffsetHigh);
     tau          = settle ? TauClosed : TauOpen;
     unit_current = unit_target + (unit_current - unit_target) * $exp(-Step / tau);
   end
