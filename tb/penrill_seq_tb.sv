@@ -90,6 +90,7 @@ module penrill_seq_tb;
   int         target_from_edge;
   real        target_distance;
   int         step_edge = -100;
+  realtime    step_time = -1.0;
   logic [4:0] on_last = 5'd0;
 
   // steps
@@ -104,6 +105,7 @@ module penrill_seq_tb;
         if (range_watch && low_range !== range_expected)
           fail($sformatf("step to %0d in the other range", on));
         step_edge = edges;
+        step_time = $realtime;
       end
       if (frozen) fail("code moved where it must hold");
     end
@@ -113,7 +115,10 @@ module penrill_seq_tb;
   // the range register moves only at code 0
   always @(low_range) begin
     if (checking) begin
+      realtime changed;
+      changed = $realtime;
       #0.01;
+      if (step_time == changed) fail("range register changed together with a step");
       if (on !== 5'd0 || on_last !== 5'd0) fail("range register changed away from code 0");
       if (cas_en !== 1'b0) fail("range register changed with the cascode on");
       if (settle !== 1'b1) fail("range register changed with the settle switch open");
@@ -148,7 +153,8 @@ module penrill_seq_tb;
   always @(posedge clk) begin
     #1;
     if (checking) begin
-      if ($isunknown({on, cas_en, low_range, settle, ready})) fail("output unknown");
+      // icarus gives $isunknown of a concatenation wrongly, so the reduction is used
+      if ((^{on, cas_en, low_range, settle, ready}) === 1'bx) fail("output unknown");
       if (cas_en !== (on != 5'd0 && en && rst_n)) fail("cascode enable against the code");
       if (!cas_en && pin_current != 0.0) fail("pin current with the cascode off");
       if (cas_en && distance(pin_current, on) > 0.02 * on)
