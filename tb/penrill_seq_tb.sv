@@ -399,7 +399,7 @@ module penrill_seq_tb;
       after_edge(55.0);
       if (k == 2) begin
         code = 5'd25;
-        cycles(1);
+        after_edge(55.0);
       end
       code = 5'd25;
       en = 1'b1;
@@ -443,7 +443,7 @@ module penrill_seq_tb;
       park(1'b1, 5'd31);
       after_edge(35.0);
       en = 1'b1;
-      #(1000.0 + 233.0 * k);
+      #(1000.0 + 237.0 * k);
       code = 5'd5;
       target_watched = 5;
       target_from_edge = edges + 3;
@@ -542,7 +542,7 @@ module penrill_seq_tb;
     after_edge(40.0);
     high_range = 1'b0;
     cycles(6);
-    high_range = 1'b1;
+    #40.0 high_range = 1'b1;
     range_expected = 1'b0;
     range_watch = 1'b1;
     cycles(4);
