@@ -6,7 +6,7 @@ module penrill_seq_tb;
   localparam real LsbHigh = 256e-6;
   localparam real LsbLow  = 64e-6;
 
-  // ramp from en to ready: 4 synchroniser and start cycles, 31 steps of two cycles, 10 settle cycles
+  // en to ready takes about 76 cycles: synchroniser and start, 31 steps of two, 10 settle cycles
   localparam int RampCycles = 80;
 
   logic       clk = 1'b0;

@@ -1,5 +1,4 @@
 #!/usr/bin/env bash
-# compiles and runs one logic testbench in Icarus: tb/run.sh sequencer|reset
 set -euo pipefail
 
 case ${1:-} in
