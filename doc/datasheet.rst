@@ -1,0 +1,175 @@
+Penrill
+=======
+
+5-bit VCSEL bias-current sink, IHP SG13G2
+-----------------------------------------
+
+Penrill sinks a programmable DC bias current from the cathode of a VCSEL. A 5-bit code sets the current in steps of 256 uA (7.94 mA full scale) or 64 uA (1.98 mA full scale), chosen by the ``high_range`` pin. The core runs from a 1.2 V supply and the output pin sits in a 3.3 V domain. Output current noise at 1 MHz is under 100 pA/rtHz at full scale, so the bias adds little intensity noise to the laser.
+
+The current is mirrored from a 64 uA reference into an array of 124 unit fingers. Each finger is an asymmetric self-cascode: an sg13_hv nMOS on the source side sets the threshold, and a short sg13_lv nMOS on the drain side with the same gate holds it in saturation without a cascode bias line. The reference enters a diode of the same fingers, one finger in the high range and four in the low range, and an rppd and cap_cmim low-pass filter (0.47 MOhm, 96 pF) on the shared gate sets the noise. Every unit has its own steering cell, which sends the unit's current to the output node ``vc`` or to a dump node held near ``vc`` by a copy of the output cascode. An sg13_hv cascode carries the current from ``vc`` to the pin.
+
+A synthesized sequencer ramps the code by one LSB every two clock cycles on enable, on every code change and through every range change, so the laser never sees a step larger than one LSB. A switch across the filter resistor is closed at code 0 and through every ramp, so the gate follows the reference quickly, and opens 10 cycles after the ramp ends.
+
+::
+
+    vddio -- reference 64 uA                         vddio -- VCSEL -- pin
+                 |                                                      |
+                gr -- diode (1 finger, 4 in the low range)     cascode (sg13_hv) -- vcas -- replica bias
+                 |                                                      |
+                 +-- rppd --+-- ga -- 124 unit fingers                  vc
+                    settle  |          | d0..d4                         |
+                    switch  cmim       +-- 31 unit steering cells -- on: vc, off: vdump -- dump cascode -- vdd
+    clk, rst_n, en, high_range, code[4:0] -- sequencer -- on[4:0], cas_en, low_range, settle, ready
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 14 12 56
+
+   * - Pin
+     - Domain
+     - Direction
+     - Function
+   * - ``vdd``, ``vss``
+     - core
+     - supply
+     - Core supply, and the path of unused unit current.
+   * - ``vddio``
+     - output
+     - supply
+     - Cascode bias and level shifter.
+   * - ``ref``
+     - vddio
+     - input
+     - 64 uA reference current, sunk into the diode.
+   * - ``pin``
+     - vddio
+     - output
+     - Sink current, to the VCSEL cathode.
+   * - ``clk``
+     - vdd
+     - input
+     - Sequencer clock, 10 MHz.
+   * - ``rst_n``
+     - vdd
+     - input
+     - Asynchronous reset, active low.
+   * - ``en``
+     - vdd
+     - input
+     - Enable. Low clears the current at once, without a clock.
+   * - ``high_range``
+     - vdd
+     - input
+     - 1 selects 256 uA per LSB, 0 selects 64 uA per LSB.
+   * - ``code[4:0]``
+     - vdd
+     - input
+     - Target code.
+   * - ``ready``
+     - vdd
+     - output
+     - Enabled, at the target code, and the gate filter back in circuit.
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 15 15 20
+
+   * - Condition
+     - Min
+     - Max
+     - Unit
+   * - Core supply ``vdd``
+     - 1.08
+     - 1.32
+     - V
+   * - Output domain ``vddio``
+     - 3.0
+     - 3.6
+     - V
+   * - Temperature
+     - -20
+     - 85
+     - C
+   * - Pin voltage in operation
+     - 1.1
+     - 3.0
+     - V
+   * - Pin voltage, disabled or with ``vdd`` at 0 V
+     - 
+     - 3.6
+     - V
+   * - Reference current
+     - 
+     - 64
+     - uA
+   * - Clock frequency
+     - 
+     - 10
+     - MHz
+
+``vddio`` may be present while ``vdd`` is at 0 V. The cascode gate is then held low, and no thin-oxide device sees more than 1.32 V.
+
+Operation
+---------
+
+``en`` and ``high_range`` pass through the same two-stage synchroniser. Once ``en`` is seen, the code stays at 0 for two cycles and then moves one LSB toward ``code`` every two cycles. ``code`` is taken after two equal samples, so a code change while enabled is slewed in the same way, and a ramp holds while the synchronised code is unsettled. The cascode is enabled whenever the code is not 0. ``en`` low clears the code and the cascode asynchronously. While disabled every unit dumps into ``vdd``, so the array, the reference and the filter stay at their operating point and enable never waits on the filter.
+
+``ready`` rises when the settle switch opens, 10 cycles after the last step, or at once when the target is 0 and a target has been taken since ``en``. ``clk`` may be stopped once ``ready`` is high, or while ``en`` is low.
+
+A range change is applied only at code 0. Made while enabled, it ramps the code to 0, switches the range there with the settle switch closed, holds the code at 0 for 8 cycles while the diode gate moves, and ramps back to the target, with ``ready`` low throughout. A range change made together with ``en`` is applied before the first step.
+
+With a 10 MHz clock a ramp to code 31 takes 6.2 us, and the current is within 1 % of its final value about 6.5 us after ``en`` rises (table below, row on enable).
+
+Characteristics
+---------------
+
+The table gives every row of the specification and of the project over the four sign-off corners: tt (1.2 V, 27 C, vddio 3.3 V), ss_cold (ss, 1.08 V, -20 C, worst-case passives, vddio 3.0 V), ss_hot (ss, 1.08 V, 85 C, worst-case passives, vddio 3.0 V) and ff_hot (ff, 1.32 V, 85 C, best-case passives, vddio 3.6 V). Min and Max are the least and greatest values over the corners, the ranges and the mismatch samples that the row names, and Typ is the value at tt where the row has one value there. The column From names what was simulated: "extracted array" means the whole circuit with the unit array from its extraction with capacitance and every other block from its schematic; "extracted array (rc)" is the array alone with wire resistance; "schematic" is the unit bench's single fingers.
+
+RUN_SENTENCE
+
+.. include:: datasheet_table.rst
+
+Two rows are not met. The low-range carry glitch reaches 2.10 LSB at ff_hot against 2 LSB, after three recorded attempts (design notes, 'Carry glitches in the low range'). The output noise at 10 kHz, a stretch row, is 1.2 to 1.7 nA/rtHz against 1 nA/rtHz, set by the filter resistor's thermal noise above the filter's pole.
+
+At the crossings of the ranges outside the four corners (``make crossings``, design notes, 'Crossings on the present circuit'), ``vc`` at full scale falls to 0.650 V at ff, -20 C and 1.32 V, under its 0.70 V floor, while the unit drains keep 233 mV over the finger's knee, and the stretch row on compliance reads 0.1017 % there in the low range.
+
+Plots
+-----
+
+PLOTS
+
+Model
+-----
+
+``model/penrill_model.sv`` is a real-number SystemVerilog model of the sink with the sequencer's RTL inside. The pin current is the sum of the steered bit groups times the unit current of the selected range, plus the pin voltage's departure from 2.0 V over the output resistance, taken in proportion to the steered units. The unit current follows the LSB of the selected range with a first-order response, with the closed-switch pole while ``settle`` is high and the filter's pole once it opens, and moves by the leakage offset across the filter resistor once the switch is open. The current is 0 while the cascode is disabled.
+
+Its parameters come from block simulations that the ``model`` bench makes at each corner, on the same netlists as the sign-off rows: the array with its range switch, filter and reference, its drains held at 0.7 V, for the bit-group currents, the leakage offset (switch open against closed) and the gate poles (ac, current into the diode); and the whole core at code 31 for the output resistance (pin 1.9 to 2.1 V). The bench then runs the model in Icarus and compares its high-range full scale with the core's at 2.0 V (row ``model_fs``, 1 %).
+
+MODEL_TABLE
+
+Under mismatch the array block and the core are separate netlists that draw separate samples, so the model follows the corner and not one sample: with two samples at tt the difference reached 1.7 %. The row is judged without mismatch, as the specification asks.
+
+Records from the model
+----------------------
+
+Two records are too long for CI and are made from the model with its parameters at each corner.
+
+RECORDS
+
+Layout
+------
+
+The unit array with its diode fingers is drawn common-centroid in Magic from the kit's device generators, 176 by 206 um, with a ring of dummies and substrate ties. It passes the kit's KLayout DRC and netgen LVS through ``signoff run signoff/penrill_array.toml``, and every row of the whole circuit runs on its extraction. The other blocks are not drawn yet.
+
+.. image:: penrill_array.png
+   :width: 60 %
+
+The sequencer goes through the kit's stock OpenROAD flow (``flow/``), which gives the rows on routing and slack in the table.
+
+FLOW
