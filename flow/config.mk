@@ -24,9 +24,8 @@ export MAKE_TRACKS = $(PROJECT_ROOT)/flow/tracks.tcl
 export CTS_CLUSTER_SIZE = 8
 export CTS_BUF_DISTANCE = 100
 
-# repair a little past zero so the 5 % derate read after routing stays positive
-export HOLD_SLACK_MARGIN = 0.2
-export SETUP_SLACK_MARGIN = 0.2
+# the flow repairs with the SDC derate on, the margin covers extraction after routing
+export HOLD_SLACK_MARGIN = 0.1
 
 # routing
 export FASTROUTE_TCL = $(PROJECT_ROOT)/flow/fastroute.tcl
