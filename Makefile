@@ -3,7 +3,7 @@ PYTHON ?= python3
 PYTHON_EXE ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all build array layout picture seq signoff rules pytest test crossings tail clean
+.PHONY: all build array layout picture seq flow signoff rules pytest test crossings tail clean
 
 all: build
 	signoff sim signoff/penrill.toml enable --corner tt
@@ -29,6 +29,10 @@ picture: build/penrill_array.gds
 
 seq:
 	bash scripts/build_seq.sh
+
+# sequencer from rtl to a routed layout through the stock openroad flow, about 1.5 minutes
+flow:
+	signoff sim signoff/penrill.toml flow
 
 signoff: build
 	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
