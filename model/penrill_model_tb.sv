@@ -74,10 +74,16 @@ module penrill_model_tb;
     $display("0 %.9e", pin_current);
     for (int target = 1; target < 32; target++) begin
       code = target[4:0];
-      wait (!ready);
-      wait (ready);
+      fork : reach
+        wait (sink.sequencer.on == target[4:0] && ready);
+        begin
+          #(100.0 * Period);
+          $fatal(1, "code %0d not reached with ready", target);
+        end
+      join_any
+      disable reach;
       #(10.0 * TauOpen);
-      if (sink.sequencer.on != target[4:0]) $fatal(1, "code %0d not reached", target);
+      if (sink.sequencer.on != target[4:0] || !ready) $fatal(1, "code %0d lost", target);
       $display("%0d %.9e", target, pin_current);
     end
   endtask

@@ -130,7 +130,9 @@ module penrill_seq (
   logic       settle_next;
   logic       idle_next;
 
-  assign busy        = (on_next == 5'd0) || (on_next != target_next) || range_differs || (range_hold != 4'd0);
+  // A step counts as busy on its own edge: a one-LSB change taken where the pace allows a step
+  // at once would otherwise move the code with the switch open.
+  assign busy        = step || (on_next == 5'd0) || (on_next != target_next) || range_differs || (range_hold != 4'd0);
   assign settle_next = busy || (settle_count != 4'd0);
   assign idle_next   = (target_next == 5'd0) && (on_next == 5'd0) && !range_differs && (range_hold == 4'd0);
 

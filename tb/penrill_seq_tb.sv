@@ -160,6 +160,7 @@ module penrill_seq_tb;
       if (cas_en && distance(pin_current, on) > 0.02 * on)
         fail($sformatf("pin current %.3f uA at code %0d", 1e6 * pin_current, on));
       if (on == 5'd0 && !settle) fail("settle switch open at code 0");
+      if (step_edge == edges && !settle) fail($sformatf("step to %0d with the settle switch open", on));
       if (ready && settle && on != 5'd0) fail("ready with the settle switch closed");
       if (ready && !(en && rst_n)) fail("ready while disabled");
       if (settle_before && !settle && edges - step_edge < 10)
@@ -465,6 +466,18 @@ module penrill_seq_tb;
       wait_ready(RampCycles);
       expect_level(20, 1'b0);
       target_watch = 1'b0;
+    end
+
+    // a one-LSB change from a settled code is a ramp of one step, taken in either phase of the pace
+    for (int k = 0; k < 4; k++) begin
+      park(1'b1, 5'd12);
+      enable_to(5'd12);
+      cycles(k / 2);
+      after_edge(40.0);
+      code = k % 2 == 0 ? 5'd13 : 5'd11;
+      wait_code(k % 2 == 0 ? 13 : 11, 10);
+      wait_ready(RampCycles);
+      expect_level(k % 2 == 0 ? 13 : 11, 1'b0);
     end
 
     // a code held for one sample is never taken
