@@ -131,3 +131,13 @@ Drawing the array
 -----------------
 
 Four failures were met while the array was drawn, each in ``signoff extract signoff/penrill_array.toml`` or ``signoff run signoff/penrill_array.toml``. In the first two-finger test every port came out shorted, because Magic's ``getcell`` places a cell by its bounding box and not its origin, so every finger sat 2.1 um too high; the script now places each finger with ``getcell finger child 0 0``. DRC then failed on Slt.c.TM1, a TopMetal1 plane wider than 30 um without a slit, so the vss plane is opened between rows. The array's own row at first failed with 'penrill_asc has no layout yet', because the ratio deck's reference pair used the ``penrill_asc`` subcircuit; the pair is now typed from kit devices of the same sizes. Last, the dummies' inner nodes floated, which made the extracted high-range DNL run take 36.3 s of ngspice time against 26.3 s with every dummy terminal on vss (the same deck run by hand at tt), so every dummy terminal is now tied to vss. The extraction with wire resistance gives a diode-to-unit vss difference of 3.7 uV at tt against the 0.5 mV budget.
+
+One-step code change with the settle switch open
+------------------------------------------------
+
+The model's linearity record steps the code up by one LSB at a time and waits for ``ready`` to fall and rise again. At code 2 it waited for ever: ``ready`` stayed high and the code stepped from 1 to 2 with ``settle`` low (an Icarus run of ``model/penrill_model_tb.sv`` with the model's tt parameters, on the RTL of commit 6ac7fcc). A new target is taken one cycle after the synchronised code settles. When that cycle is also one in which the pace allows a step, the step lands on the same edge, so the code already equals the target, ``busy`` stays low and the settle window is never loaded. A multi-step ramp was not affected, since every cycle before its last step is busy. The step itself now counts as busy, so the switch closes on the step's edge and opens 10 cycles later, and ``ready`` falls with it. The sequencer testbench's code-change case now makes one-LSB changes up and down in both phases of the pace and checks that no step is taken with the switch open. It fails twice on the old RTL and passes on the new one (``signoff sim signoff/penrill.toml sequencer``). The routed sequencer still meets timing (``signoff sim signoff/penrill.toml flow``: no violation, setup slack 78.26 ns, hold slack 0.1006 ns).
+
+Sequencer flow
+--------------
+
+Five traps were met while the sequencer was taken through the stock OpenROAD flow (``signoff sim signoff/penrill.toml flow``). In a fresh timing session, counting the slew, capacitance and fanout violators crashed OpenROAD with signal 11, so the script writes ``report_check_types -violators`` to a file and fails when that file is not empty. ``check_setup`` returns 1 when the constraints are complete and 0 with a list when they are not, which the script tests. A hold margin of 0.2 ns made the flow insert 48 delay gates, because the SDC's 5 % derate is already applied through every step, and 0.1 ns leaves 23. The router's report is empty when there is no violation, so the script compares it with the router's own count. The platform's copies of the standard-cell Liberty are an older revision than the kit's, so the flow reads the kit's files and keeps the platform's LEF.
