@@ -135,7 +135,7 @@ Four failures were met while the array was drawn, each in ``signoff extract sign
 One-step code change with the settle switch open
 ------------------------------------------------
 
-The model's linearity record steps the code up by one LSB at a time and waits for ``ready`` to fall and rise again. At code 2 it waited for ever: ``ready`` stayed high and the code stepped from 1 to 2 with ``settle`` low (an Icarus run of ``model/penrill_model_tb.sv`` with the model's tt parameters, on the RTL of commit 6ac7fcc). A new target is taken one cycle after the synchronised code settles. When that cycle is also one in which the pace allows a step, the step lands on the same edge, so the code already equals the target, ``busy`` stays low and the settle window is never loaded. A multi-step ramp was not affected, since every cycle before its last step is busy. The step itself now counts as busy, so the switch closes on the step's edge and opens 10 cycles later, and ``ready`` falls with it. The sequencer testbench's code-change case now makes one-LSB changes up and down in both phases of the pace and checks that no step is taken with the switch open. It fails twice on the old RTL and passes on the new one (``signoff sim signoff/penrill.toml sequencer``). The routed sequencer still meets timing (``signoff sim signoff/penrill.toml flow``: no violation, setup slack 78.26 ns, hold slack 0.1006 ns).
+The model's linearity record steps the code up by one LSB at a time and waits for ``ready`` to fall and rise again. At code 2 it waited for ever: ``ready`` stayed high and the code stepped from 1 to 2 with ``settle`` low (an Icarus run of ``model/penrill_model_tb.sv`` with the model's tt parameters, on the RTL of commit 6ac7fcc). A new target is taken on the edge at which two equal synchronised samples are seen. When the pace allows a step on that same edge, the step is taken at once, so the code equals the target after it, ``busy`` stays low and the settle window is never loaded. A multi-step ramp was not affected, since every cycle before its last step is busy. The step itself now counts as busy, so the switch closes on the step's edge and opens 10 cycles later, and ``ready`` falls with it. The sequencer testbench's code-change case now makes one-LSB changes up and down in both phases of the pace and checks that no step is taken with the switch open. It fails twice on the old RTL and passes on the new one (``signoff sim signoff/penrill.toml sequencer``). The routed sequencer still meets timing (``signoff sim signoff/penrill.toml flow``: no violation, setup slack 78.26 ns, hold slack 0.1006 ns).
 
 Sequencer flow
 --------------
