@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed against the specification before design work began, by working concrete cases through it at the worst corner. Each row gives the failing case, its severity, the fix now in the design and the run that covers it. A run named as not built yet is listed in ``signoff/pending``.
+The plan was reviewed against the specification before design work began, by working concrete cases through it at the worst corner. Each row gives the failing case, its severity, the fix now in the design and the run that covers it.
 
 First review
 ------------
@@ -21,11 +21,11 @@ First review
    * - A ``vcas`` taken as a fraction of vddio put ``vc`` at 1.02 V at full scale and 1.5 to 1.8 V at code 0 at ff_hot, above the sg13_lv rating.
      - serious
      - ``vcas`` from a replica of the cascode fed with one finger's current, and ``cas_en`` low whenever the code is 0.
-     - ``fs`` prints ``vc`` at full scale. The ``stress`` bench is not built yet.
+     - ``fs`` prints ``vc`` at full scale, and ``stress`` holds ``vc`` at code 1 to 1.25 V and every sg13_lv terminal pair to 1.32 V.
    * - With vddio up and vdd absent, the level shifter could power up with the cascode released and 1.6 V across thin oxide.
      - serious
      - The level shifter holds ``vcas`` low whenever vdd is absent.
-     - The ``poweron`` and ``stress`` benches, not built yet.
+     - ``poweron`` in both supply orders, and ``stress`` with vdd held at 0 V.
    * - 1 MOhm across the bench reference added 3 to 4% to full scale.
      - serious
      - 100 MOhm across the bench source, as a cascoded bias block gives.
@@ -33,7 +33,7 @@ First review
    * - ``high_range`` passed one more flip-flop than ``en``, so a range change made together with ``en`` was dropped.
      - serious
      - Both pass the same two-stage synchroniser, and the range register follows its pin whenever the code is 0.
-     - Sequencer testbench, not built yet. The whole-circuit enable run with a range change is not built yet.
+     - The sequencer testbench's case ``both_pins`` (``en`` and ``high_range`` at one edge and up to two cycles apart), and ``enable_low``.
    * - Over a ramp the drain-side fingers coupled 0.9 to 3.3 mV onto ``ga``, which decayed with the filter's 50 us time constant.
      - serious
      - The settle switch is closed through every ramp and 10 cycles after it.
@@ -45,7 +45,7 @@ First review
    * - A reference that started after the window following reset left ``ga`` 340 us from settled.
      - moderate
      - Every enable closes the settle switch, and ``settle`` stays asserted while the code is 0.
-     - The ``poweron`` bench with a late reference, not built yet.
+     - ``poweron`` with the reference late.
    * - The CPU time of one CI pass came to about 510 CPU-minutes.
      - moderate
      - DNL as 32 operating points in one run, faults aimed at short benches.
@@ -71,23 +71,23 @@ A second reading of the plan and the specification found five more cases. Each h
    * - A host drops ``en`` at code 31 in the high range, lowers ``high_range`` and raises ``en`` again before the next clock edge. The ``en`` synchroniser still holds 1, the code leaves 0 before the new range arrives, and the ramp ends at 7.94 mA with ``ready`` high. The same happens when both pins change at one clock edge.
      - serious
      - ``en`` low clears its synchroniser asynchronously, and the code stays at 0 for two cycles after ``en`` is seen.
-     - The sequencer testbench, with both cases, is not built yet.
+     - The sequencer testbench's cases ``quick_disable`` and ``both_pins``.
    * - No row judges the low range, so a range switch that joins only two of the three switched diode fingers (2.65 mA full scale) passes every row.
      - serious
      - The project's row ``fs_low`` holds low-range full scale to 1.984 mA within 4% at every corner.
-     - ``fs`` at every corner, and the planted fault ``range_pass_polarity``, which fails ``fs_low``. A whole-circuit enable after a change to the low range is not built yet.
+     - ``fs`` at every corner, and the planted fault ``range_pass_polarity``, which fails ``fs_low``. ``enable_low`` judges the whole circuit after a change to the low range.
    * - An effective 0.5 Ohm of vss wiring between the diode and the units gives 4 mV at 7.94 mA, a 3.2% current error that an extraction without wire resistance never shows.
      - serious
      - The diode-to-unit vss difference is budgeted at 0.5 mV, and the full-scale rows must run on an extraction that keeps the drawn vss and drain wire resistance.
-     - The drawn array and its extraction, not built yet.
+     - The drawn array, extracted with wire resistance in ``signoff/penrill_array.toml``, whose rows hold the mirror ratio. The diode-to-unit vss difference there is 3.7 uV at tt (design notes, 'Drawing the array').
    * - With the reference late after reset, an enable to code 1 opens the settle switch about 1.2 us later, before ``ga`` has charged, and the current then recovers through the filter over 100 us with ``ready`` high.
      - serious
      - ``settle`` is asserted whenever the code is 0, set asynchronously by reset and by ``en`` low, as well as through every ramp and 10 cycles after it.
-     - The sequencer testbench and the ``poweron`` bench with a late reference, not built yet.
+     - The sequencer testbench's cases ``settle_clock_stop`` and ``ready_rules``, and ``poweron`` with the reference late.
    * - ``ready`` rises at the end of a ramp while the settle switch stays closed for 10 more cycles, so a host that stops ``clk`` on ``ready`` leaves the filter bypassed, about 480 pA/rtHz at 1 MHz.
      - serious
      - ``ready`` is asserted only when the sink is enabled, the code equals its target and ``settle`` has been released. ``clk`` may be stopped only after that.
-     - The sequencer testbench, not built yet.
+     - The sequencer testbench's cases ``ready_rules`` and ``settle_clock_stop`` (``clk`` stopped once ``ready`` is high).
 
 Review of the first circuit
 ---------------------------
@@ -125,15 +125,15 @@ The netlists and waveforms of the first circuit were read on the schematic with 
    * - At code 31 in the high range, lowering ``high_range`` with ``en`` held left 7.94 mA flowing with ``ready`` high.
      - serious
      - A range change while enabled ramps the code to 0, switches the range there with the settle switch closed, holds the code at 0 for 8 cycles while the diode gate moves, and ramps back, with ``ready`` low.
-     - The sequencer testbench (listed, not built yet), a throwaway Icarus run on the RTL, and ``enable_low`` with its rows ``low_code31``, ``low_glitch`` and ``low_settle``.
+     - The sequencer testbench's case ``range_change``, and ``enable_low`` with its rows ``low_code31``, ``low_glitch`` and ``low_settle``.
    * - With ``ready`` raised at once for a target of 0, an enable with a nonzero code pulsed ``ready`` before the first step.
      - moderate
      - ``ready`` also needs a target taken since ``en`` was seen.
-     - The sequencer testbench (listed) and the same Icarus run.
+     - The sequencer testbench's case ``ready_rules``.
    * - A code change from 31 to 5 while ramping let the current climb two more LSB.
      - moderate
      - The ramp holds while the synchronised code is unsettled and steps toward the code as soon as it is taken, so only a step already inside the synchroniser's two cycles can move away from it.
-     - The sequencer testbench (listed) and the same Icarus run.
+     - The sequencer testbench's case ``code_change``.
    * - Low-range DNL samples 12 and 21 stopped at ss_cold with 'timestep too small'.
      - moderate
      - The deck's relaxed truncation control was the first cause, and it is back at ngspice's default. On the unit steering cells 7 of 60 samples at tt still stopped, each 3 to 4 ns after a code edge; in the one stop whose nodes were saved (sample 27) the falling gates' fast wait devices were about to turn on. With the slower handover of the low-range glitch repair all 60 run.
