@@ -65,6 +65,28 @@ def simulate(folder, values, record, high_range):
     return rows
 
 
+def inl_lsb(currents):
+    """Largest distance of a code's current from the line through the end points, in LSB."""
+    if len(currents) < 3:
+        raise MeasureError("INL needs three or more codes")
+    lsb = (currents[-1] - currents[0]) / (len(currents) - 1)
+    if lsb <= 0:
+        raise MeasureError(f"the full-scale step is {lsb:g}, so the codes do not rise")
+    return max(abs((current - currents[0]) / lsb - code) for code, current in enumerate(currents))
+
+
+def tone_dbc(currents, step, frequency, reference):
+    """Amplitude of one tone of a sampled waveform, in dB relative to 'reference'."""
+    if len(currents) < 2 or step <= 0 or reference <= 0:
+        raise MeasureError("a tone needs two or more samples, a positive step and a positive reference")
+    phasor = sum(current * cmath.exp(-2j * math.pi * frequency * index * step)
+                 for index, current in enumerate(currents))
+    level = abs(phasor) * 2.0 / len(currents) / reference
+    if level <= 0:
+        raise MeasureError(f"no content at {frequency:g} Hz")
+    return 20.0 * math.log10(level)
+
+
 def linearity():
     lines = ["corner range samples worst_dnl_lsb worst_inl_lsb misses"]
     misses = 0
@@ -79,8 +101,7 @@ def linearity():
                 if len(currents) != 32:
                     raise RecordError(f"{folder}: {len(currents)} codes")
                 dnl = dnl_lsb(currents)
-                lsb = (currents[-1] - currents[0]) / 31.0
-                inl = max(abs((current - currents[0]) / lsb - code) for code, current in enumerate(currents))
+                inl = inl_lsb(currents)
                 worst_dnl, worst_inl = max(worst_dnl, dnl), max(worst_inl, inl)
                 missed += dnl > DNL_LIMIT
             misses += missed
@@ -98,13 +119,8 @@ def spectrum():
         settled = currents[-1]
         if settled <= 0:
             raise RecordError(f"{corner}: no current at the end of the ramp")
-        count = len(currents)
         for tone in (5.0, 10.0, 15.0, 20.0):
-            frequency = tone * 1e6
-            phasor = sum(current * cmath.exp(-2j * math.pi * frequency * index * step)
-                         for index, current in enumerate(currents))
-            level = abs(phasor) * 2.0 / count / settled
-            lines.append(f"{corner} {tone:g} {20.0 * math.log10(level):.1f}")
+            lines.append(f"{corner} {tone:g} {tone_dbc(currents, step, tone * 1e6, settled):.1f}")
     return lines, 0
 
 
