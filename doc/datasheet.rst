@@ -151,7 +151,77 @@ Model
 
 Its parameters come from block simulations that the ``model`` bench makes at each corner, on the same netlists as the sign-off rows: the array with its range switch, filter and reference, its drains held at 0.7 V, for the bit-group currents, the leakage offset (switch open against closed) and the gate poles (ac, current into the diode); and the whole core at code 31 for the output resistance (pin 1.9 to 2.1 V). The bench then runs the model in Icarus and compares its high-range full scale with the core's at 2.0 V (row ``model_fs``, 1 %).
 
-MODEL_TABLE
+.. list-table:: Model parameters and agreement, from ``signoff sim signoff/penrill.toml model --corner C`` on commit 6ac7fcc (extracted array, other blocks schematic)
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Parameter
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_hot
+   * - LSB, high range (uA)
+     - 255.69
+     - 255.63
+     - 255.56
+     - 255.85
+   * - LSB, low range (uA)
+     - 64.035
+     - 63.981
+     - 64.036
+     - 64.108
+   * - Output resistance at full scale, high range (MOhm)
+     - 0.807
+     - 6.04
+     - 3.81
+     - 0.459
+   * - Output resistance at full scale, low range (MOhm)
+     - 2.82
+     - 22.2
+     - 24.5
+     - 2.00
+   * - Gate pole, settle switch closed (kHz)
+     - 563
+     - 550
+     - 456
+     - 566
+   * - Gate pole, filter open (Hz)
+     - 2881
+     - 2448
+     - 2410
+     - 3431
+   * - Leakage offset once the switch opens, high range (%)
+     - -0.051
+     - -0.030
+     - -0.016
+     - -0.102
+   * - Leakage offset once the switch opens, low range (%)
+     - -0.022
+     - -0.013
+     - -0.007
+     - -0.034
+   * - High-range full scale, transistors (mA)
+     - 7.9137
+     - 7.9068
+     - 7.8979
+     - 7.9166
+   * - High-range full scale, model (mA)
+     - 7.9224
+     - 7.9222
+     - 7.9211
+     - 7.9232
+   * - Difference (%), row ``model_fs``
+     - 0.110
+     - 0.195
+     - 0.294
+     - 0.083
+   * - Low-range difference (%), printed only
+     - 0.003
+     - 0.097
+     - 0.065
+     - 0.021
+
+The model reads high, by 0.08 to 0.29 %, because the array block holds every unit drain at 0.7 V, where the whole core leaves them at 0.505 V (ss_cold) to 0.643 V (ff_hot) at high-range full scale (operating point of ``signoff sim signoff/penrill.toml fs --corner C --at high_range=1``), and because the steering switches and the cascode are not in the block. The difference is largest at ss_hot, where the drains sit lowest against the finger's knee. The planted fault ``steer_unit_to_dump`` moves one unit's output switch to the dump node: the transistors then lose one LSB and the model does not, so ``model_fs`` reads 3.9 % at ss_hot (``signoff sim`` on a patched copy).
 
 Under mismatch the array block and the core are separate netlists that draw separate samples, so the model follows the corner and not one sample: with two samples at tt the difference reached 1.7 %. The row is judged without mismatch, as the specification asks.
 
