@@ -151,7 +151,7 @@ Model
 
 Its parameters come from block simulations that the ``model`` bench makes at each corner, on the same netlists as the sign-off rows: the array with its range switch, filter and reference, its drains held at 0.7 V, for the bit-group currents, the leakage offset (switch open against closed) and the gate poles (ac, current into the diode); and the whole core at code 31 for the output resistance (pin 1.9 to 2.1 V). The bench then runs the model in Icarus and compares its high-range full scale with the core's at 2.0 V (row ``model_fs``, 1 %).
 
-.. list-table:: Model parameters and agreement, from ``signoff sim signoff/penrill.toml model --corner C`` on commit 6ac7fcc (extracted array, other blocks schematic)
+.. list-table:: Model parameters and agreement, from ``signoff sim signoff/penrill.toml model --corner C`` (extracted array, other blocks schematic)
    :header-rows: 1
    :widths: 40 15 15 15 15
 
@@ -171,15 +171,15 @@ Its parameters come from block simulations that the ``model`` bench makes at eac
      - 64.036
      - 64.108
    * - Output resistance at full scale, high range (MOhm)
-     - 0.807
-     - 6.04
-     - 3.81
-     - 0.459
+     - 0.801
+     - 7.61
+     - 4.19
+     - 0.458
    * - Output resistance at full scale, low range (MOhm)
-     - 2.82
-     - 22.2
-     - 24.5
-     - 2.00
+     - 2.84
+     - 24.7
+     - 26.1
+     - 1.99
    * - Gate pole, settle switch closed (kHz)
      - 563
      - 550

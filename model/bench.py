@@ -74,12 +74,15 @@ def pin_point(folder, range_index):
     table = read_table(folder / f"pin_{range_index}")
     volts = column(table, "v-sweep")
     amps = column(table, "ipin")
-    if len(volts) != 3:
-        raise MeasureError(f"pin_{range_index} holds {len(volts)} points, not 3")
-    slope = (amps[-1] - amps[0]) / (volts[-1] - volts[0])
-    if slope <= 0:
-        raise MeasureError(f"the pin current falls as the pin rises ({slope:g} A/V)")
-    return interpolate(volts, amps, 2.0), 1.0 / slope
+    if len(volts) < 3 or volts[0] > 1.9 + 1e-9 or volts[-1] < 2.1 - 1e-9:
+        raise MeasureError(f"pin_{range_index} does not span 1.9 to 2.1 V")
+    low, middle, high = (interpolate(volts, amps, volt) for volt in (1.9, 2.0, 2.1))
+    lower, upper = (middle - low) / 0.1, (high - middle) / 0.1
+    if lower <= 0 or upper <= 0:
+        raise MeasureError(f"the pin current falls as the pin rises ({lower:g} and {upper:g} A/V)")
+    if max(lower, upper) > 3 * min(lower, upper):
+        raise MeasureError(f"the two halves of the pin sweep disagree ({lower:g} and {upper:g} A/V)")
+    return middle, 0.2 / (high - low)
 
 
 def model_fs(folder, parameters, high_range):

@@ -24,19 +24,19 @@ class RecordError(Exception):
 
 
 def characterise(corner, samples):
-    """Runs the model bench at a corner and returns its run folders, one a sample."""
+    """Runs the model bench at a corner and returns its run folders, one a sample, and the samples that gave
+    no parameters."""
     command = ["signoff", "sim", "signoff/penrill.toml", "model", "--corner", corner, "--samples", str(samples)]
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
-    if result.returncode != 0 or "not measured" in result.stdout:
-        raise RecordError(f"{' '.join(command)} failed:\n{result.stdout}{result.stderr}")
     if samples:
         folders = [RUNS / f"{corner}_sample_{sample}" for sample in range(1, samples + 1)]
     else:
         folders = [RUNS / corner]
-    folders = [path for path in folders if (path / "model_parameters.txt").is_file()]
-    if len(folders) != max(samples, 1):
-        raise RecordError(f"{corner}: {len(folders)} parameter sets for {samples} samples")
-    return folders
+    found = [path for path in folders if (path / "model_parameters.txt").is_file()]
+    failed = [path.name for path in folders if path not in found]
+    if not found or (result.returncode != 0 and not failed):
+        raise RecordError(f"{' '.join(command)} failed:\n{result.stdout}{result.stderr}")
+    return found, failed
 
 
 def parameters(folder):
@@ -90,8 +90,10 @@ def tone_dbc(currents, step, frequency, reference):
 def linearity():
     lines = ["corner range samples worst_dnl_lsb worst_inl_lsb misses"]
     misses = 0
+    failures = []
     for corner in CORNERS:
-        folders = characterise(corner, 30)
+        folders, failed = characterise(corner, 30)
+        failures += failed
         for high_range in (1, 0):
             worst_dnl = worst_inl = 0.0
             missed = 0
@@ -106,13 +108,15 @@ def linearity():
                 missed += dnl > DNL_LIMIT
             misses += missed
             lines.append(f"{corner} {'high' if high_range else 'low'} {len(folders)} {worst_dnl:.4f} {worst_inl:.4f} {missed}")
-    return lines, misses
+    for name in failures:
+        lines.append(f"{name}: the model bench gave no parameters, see its command.log")
+    return lines, misses + len(failures)
 
 
 def spectrum():
     lines = ["corner tone_mhz level_dbc (20 us from en, rectangular window, relative to the settled current)"]
     for corner in CORNERS:
-        folder = characterise(corner, 0)[0]
+        folder = characterise(corner, 0)[0][0]
         rows = simulate(folder, parameters(folder), "spectrum", 1)
         step = rows[1][0] - rows[0][0]
         currents = [current for _, current in rows]
@@ -139,7 +143,7 @@ def main(arguments):
     (RECORDS / f"{name}.txt").write_text("\n".join(lines) + "\n")
     print("\n".join(lines))
     if misses:
-        print(f"{misses} sample and range pairs miss the DNL limit of {DNL_LIMIT} LSB")
+        print(f"{misses} misses: samples and ranges over the DNL limit of {DNL_LIMIT} LSB, or samples without parameters")
         return 1
     return 0
 
