@@ -2,7 +2,11 @@ enable: whole circuit with its sequencer, up to code 31, down to code 7 and off
 .include ../spice/penrill.sp
 .include reference.sp
 .include vcsel.sp
+.param static_copy=0
 .param high_range=1
+
+* the sink under test in the transient, and the static copy alone in an operating point after it
+.if (static_copy == 0)
 
 * sink under test
 vdd vdd 0 {vdd}
@@ -34,10 +38,12 @@ rcode2 codesource code2 50
 rcode3 codehigh code3 50
 rcode4 codehigh code4 50
 
+.else
+
 * settled code 31
-* A second core held at code 31 with the settle switch open is solved by the operating point,
+* A second core held at code 31 with the settle switch open is solved by an operating point,
 * so its pin current is the value that the sink under test only reaches after the filter's
-* tail of about 100 us. It has its own supplies so that the supply figure stays the sink's own.
+* tail of about 100 us. Kept out of the transient, it no longer doubles the run time.
 vdd_static vdd_static 0 {vdd}
 vddio_static vddio_static 0 {vddio}
 vlaser_static laser_static 0 {vddio}
@@ -51,19 +57,26 @@ ron_static onsource on_static 50
 vrange_static rangeset 0 {(1-high_range)*vdd}
 rrange_static rangeset range_static 50
 rsettle_static 0 settle_static 50
+.endif
 
 .control
 set wr_singlescale
 set wr_vecnames
-save i(vpinsense) i(vdd) i(vddio) i(vsense_static) v(en) v(xdut.on0) v(xdut.on1) v(xdut.on2) v(xdut.on3) v(xdut.on4)
+save i(vpinsense) i(vdd) i(vddio) v(en) v(xdut.on0) v(xdut.on1) v(xdut.on2) v(xdut.on3) v(xdut.on4)
 + v(xdut.xcore.vc) v(xdut.xcore.ga) v(xdut.xcore.xsteer.xu4_0.gate_on) v(xdut.xcore.xsteer.xu4_0.gate_off)
 + v(xdut.xcore.xsteer.xu3_0.gate_on) v(xdut.xcore.xsteer.xu3_0.gate_off) v(xdut.xcore.d4) v(xdut.xcore.d3)
 tran 2n 14.5u 0 5n
 let ipin = i(vpinsense)
 let isupply = -i(vdd) - i(vddio)
-let istatic = i(vsense_static)
-wrdata enable_wave.txt ipin isupply istatic v(en) v(xdut.on0) v(xdut.on1) v(xdut.on2) v(xdut.on3) v(xdut.on4)
+wrdata enable_wave.txt ipin isupply v(en) v(xdut.on0) v(xdut.on1) v(xdut.on2) v(xdut.on3) v(xdut.on4)
 wrdata enable_probe.txt v(xdut.xcore.vc) v(xdut.xcore.ga) v(xdut.xcore.xsteer.xu4_0.gate_on) v(xdut.xcore.xsteer.xu4_0.gate_off)
 + v(xdut.xcore.xsteer.xu3_0.gate_on) v(xdut.xcore.xsteer.xu3_0.gate_off) v(xdut.xcore.d4) v(xdut.xcore.d3)
+
+* the co-simulated sequencer cannot be loaded twice in one run, so the copy comes last
+alterparam static_copy = 1
+reset
+op
+let istatic = i(vsense_static)
+wrdata enable_static.txt istatic
 .endc
 .end

@@ -2,6 +2,10 @@ enable_low: whole circuit, range lowered early in the ramp toward code 31
 .include ../spice/penrill.sp
 .include reference.sp
 .include vcsel.sp
+.param static_copy=0
+
+* the sink under test in the transient, and the static copy alone in an operating point after it
+.if (static_copy == 0)
 
 * sink under test
 vdd vdd 0 {vdd}
@@ -30,6 +34,8 @@ rcode2 codesource code2 50
 rcode3 codesource code3 50
 rcode4 codesource code4 50
 
+.else
+
 * settled code 31 in the low range
 vdd_static vdd_static 0 {vdd}
 vddio_static vddio_static 0 {vddio}
@@ -42,16 +48,22 @@ vsense_static cathode_static pin_static 0
 von_static onsource 0 {vdd}
 ron_static onsource on_static 50
 rsettle_static 0 settle_static 50
+.endif
 
 .control
 set wr_singlescale
 set wr_vecnames
-save i(vpinsense) i(vsense_static) v(en) v(xdut.low_range) v(xdut.on0) v(xdut.on1) v(xdut.on2) v(xdut.on3) v(xdut.on4)
+save i(vpinsense) v(en) v(xdut.low_range) v(xdut.on0) v(xdut.on1) v(xdut.on2) v(xdut.on3) v(xdut.on4)
 + v(xdut.xcore.vc) v(xdut.xcore.ga)
 tran 2n 12.5u 0 5n
 let ipin = i(vpinsense)
-let istatic = i(vsense_static)
-wrdata enable_low_wave.txt ipin istatic v(en) v(xdut.low_range) v(xdut.on0) v(xdut.on1) v(xdut.on2) v(xdut.on3) v(xdut.on4)
+wrdata enable_low_wave.txt ipin v(en) v(xdut.low_range) v(xdut.on0) v(xdut.on1) v(xdut.on2) v(xdut.on3) v(xdut.on4)
 wrdata enable_low_probe.txt v(xdut.xcore.vc) v(xdut.xcore.ga)
+
+alterparam static_copy = 1
+reset
+op
+let istatic = i(vsense_static)
+wrdata enable_low_static.txt istatic
 .endc
 .end

@@ -243,6 +243,16 @@ def dnl_figures(folder):
     return {"dnl_lsb": dnl_lsb(currents), "lsb_ua": 1e6 * (currents[-1] - currents[0]) / 31}
 
 
+def static_current(path):
+    """Settled code-31 current of the static copy, from the operating point that the deck writes."""
+    values = column(read_table(path), "istatic")
+    if len(values) != 1:
+        raise MeasureError(f"{path}: {len(values)} values where the operating point gives one")
+    if values[0] <= 0:
+        raise MeasureError(f"{path}: the static copy sinks {values[0]:g} A")
+    return values[0]
+
+
 def enable_figures(folder):
     wave = read_table(Path(folder) / "enable_wave.txt")
     times, amps = column(wave, "time"), column(wave, "ipin")
@@ -253,11 +263,7 @@ def enable_figures(folder):
     enable = rising_edge(times, enable_level, vdd / 2)
     disable = falling_edge(times, enable_level, vdd / 2, after=enable)
 
-    # settled code 31 from the static copy, which sits at its operating point for the whole run
-    static = column(wave, "istatic")
-    final = average(times, static, times[0], times[-1])
-    if max(static) - min(static) > 1e-4 * final:
-        raise MeasureError(f"the static copy moved by {max(static) - min(static):g} A, so it was not settled")
+    final = static_current(Path(folder) / "enable_static.txt")
     lsb = final / 31
 
     # enable part: up to the end of the plateau at 31
@@ -473,10 +479,7 @@ def enable_low_figures(folder):
     enable = rising_edge(times, column(wave, "v(en)"), vdd / 2)
     change = rising_edge(times, column(wave, "v(xdut.low_range)"), vdd / 2, after=enable)
 
-    static = column(wave, "istatic")
-    final = average(times, static, times[0], times[-1])
-    if max(static) - min(static) > 1e-4 * final:
-        raise MeasureError(f"the static copy moved by {max(static) - min(static):g} A, so it was not settled")
+    final = static_current(Path(folder) / "enable_low_static.txt")
 
     # steps in the low range only; the enable bench judges those of the high range
     held = [plateau for plateau in plateaus(times, bits, vdd / 2) if plateau[1] > change]

@@ -482,22 +482,23 @@ def test_falling_edge_is_not_a_rising_one():
     assert measure.falling_edge(times, [0.0, 1.0, 1.0, 0.0, 0.0], 0.5) == pytest.approx(2.5)
 
 
-def write_enable(folder, static_drift=0.0, ipin_name="ipin"):
+def write_enable(folder, static=31 * 256e-6 * 1.001, ipin_name="ipin"):
     lsb = 256e-6
     codes = [0] * 3 + list(range(32)) + [31] * 10 + list(range(30, 6, -1)) + [7] * 3
     times, amps, bits = ramp_wave(codes, dwell=200)
     count = len(times)
     disable = count - 100
-    lines = [f"time {ipin_name} isupply istatic v(en) " + " ".join(f"v(xdut.on{bit})" for bit in range(5))]
+    lines = [f"time {ipin_name} isupply v(en) " + " ".join(f"v(xdut.on{bit})" for bit in range(5))]
     for index in range(count):
         enable = 1.2 if 300 <= index < disable else 0.0
         code_bits = [bit[index] for bit in bits]
         amp = amps[index]
         if index >= disable + 2:
             code_bits, amp = [0.0] * 5, 0.0
-        static = 31 * lsb * 1.001 + static_drift * index / count
-        lines.append(" ".join(f"{value:.9g}" for value in [times[index], amp, 2e-4, static, enable, *code_bits]))
+        lines.append(" ".join(f"{value:.9g}" for value in [times[index], amp, 2e-4, enable, *code_bits]))
     (folder / "enable_wave.txt").write_text("\n".join(lines) + "\n")
+    if static is not None:
+        (folder / "enable_static.txt").write_text(f" vdd istatic\n 1.2 {static:.9g}\n")
 
 
 def test_enable_figures_against_the_static_copy(tmp_path, monkeypatch):
@@ -512,11 +513,23 @@ def test_enable_figures_against_the_static_copy(tmp_path, monkeypatch):
     assert figures["isupply_ua"] == pytest.approx(200.0, rel=1e-6)
 
 
-def test_enable_figures_need_a_settled_static_copy(tmp_path, monkeypatch):
+def test_enable_figures_need_the_static_operating_point(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_VDD", "1.2")
-    write_enable(tmp_path, static_drift=1e-5)
+    write_enable(tmp_path, static=None)
     with pytest.raises(measure.MeasureError):
         measure.enable_figures(tmp_path)
+    write_enable(tmp_path, static=-7.9e-3)
+    with pytest.raises(measure.MeasureError):
+        measure.enable_figures(tmp_path)
+
+
+def test_static_current_is_one_value(tmp_path):
+    path = tmp_path / "enable_static.txt"
+    path.write_text(" vdd istatic\n 1.2 7.9e-3\n")
+    assert measure.static_current(path) == pytest.approx(7.9e-3)
+    path.write_text(" vdd istatic\n 1.2 7.9e-3\n 1.2 7.8e-3\n")
+    with pytest.raises(measure.MeasureError):
+        measure.static_current(path)
 
 
 def test_enable_figures_need_the_pin_current(tmp_path, monkeypatch):
