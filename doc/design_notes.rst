@@ -141,3 +141,12 @@ Sequencer flow
 --------------
 
 Five traps were met while the sequencer was taken through the stock OpenROAD flow (``signoff sim signoff/penrill.toml flow``). In a fresh timing session, counting the slew, capacitance and fanout violators crashed OpenROAD with signal 11, so the script writes ``report_check_types -violators`` to a file and fails when that file is not empty. ``check_setup`` returns 1 when the constraints are complete and 0 with a list when they are not, which the script tests. A hold margin of 0.2 ns made the flow insert 48 delay gates, because the SDC's 5 % derate is already applied through every step, and 0.1 ns leaves 23. The router's report is empty when there is no violation, so the script compares it with the router's own count. The platform's copies of the standard-cell Liberty are an older revision than the kit's, so the flow reads the kit's files and keeps the platform's LEF.
+
+Run time of the whole-circuit benches
+-------------------------------------
+
+The ``enable`` and ``enable_low`` runs took about 27 and 22 minutes of CPU a corner on the extracted array, against the 10 minutes that the CPU budget allows, and the whole CI run of 6a89206 took 48 min 42 s. Three attempts were made on ``enable`` at tt, each timed with ``/usr/bin/time`` around ``signoff sim signoff/penrill.toml enable --corner tt`` while other runs shared the machine.
+
+1. ngspice's KLU solver (``.options klu`` in the deck) stopped at the first operating point with 'Transient op failed, timestep too small', so the run gave no figure. It was dropped.
+2. A maximum time step of 20 ns instead of 5 ns took 1653 s of CPU and moved no figure by more than 0.001 of its value. The step is set by the clock's edges every 50 ns and the steering handovers, not by the cap, so it was dropped.
+3. The static copy of the core, which gives the settled code-31 current, no longer rides through the transient. The deck holds the sink under test and the static copy in the two branches of an ``.if`` on a parameter, runs the transient on the sink, then switches the parameter, resets and solves the copy alone by an operating point. The order matters, because the co-simulated sequencer cannot be loaded a second time in one run: a reset ahead of the transient left d_cosim with no ports ('mismatched XSPICE/co-simulator input counts: 9/0'). The run took 703 s of CPU, with settling 6.4454 us against 6.4449 us, overshoot 0.1429 % against 0.1424 %, glitch 0.2516 LSB against 0.2513 LSB and the settled current 7.9135 mA in both (the run of attempt 2 for comparison, which still had the one-step settle window of the entry above). This is kept, for ``enable_low`` as well.
