@@ -240,6 +240,4 @@ The unit array with its diode fingers is drawn common-centroid in Magic from the
 .. image:: penrill_array.png
    :width: 60 %
 
-The sequencer goes through the kit's stock OpenROAD flow (``flow/``), which gives the rows on routing and slack in the table.
-
-FLOW
+The sequencer is placed and routed by the kit's stock OpenROAD flow (``flow/``, ``make flow``) on a die of 18026 um2 with a core of 9344 um2: 268 standard cells, 45 of them flip-flops, and 4590 um2 of cells with 42 % utilisation (``signoff sim signoff/penrill.toml flow``). The timing is read on the routed layout with its OpenRCX parasitics, one corner at a time, with the kit's slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty and a 5 % derate on cells and nets. Every input and output is constrained at a fifth of the 100 ns period, and the clears ``rst_n`` and ``en`` are timed for recovery and removal. The table gives the routing and slack rows.
