@@ -35,5 +35,11 @@ noise v(sensed) vpin lin 2 10k 20k 1
 setplot noise3
 let in_10khz_pa = 1e12*onoise_spectrum[0]
 print in_10khz_pa
+* spectrum for the datasheet, after the figures so that they stay as they were
+noise v(sensed) vpin dec 10 100 100meg
+setplot noise5
+set wr_singlescale
+set wr_vecnames
+wrdata noise_spectrum.txt onoise_spectrum
 .endc
 .end
