@@ -3,7 +3,7 @@ PYTHON ?= python3
 PYTHON_EXE ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all build array layout picture seq signoff rules pytest test crossings tail clean
+.PHONY: all build array layout picture seq signoff rules pytest test crossings tail plots clean
 
 all: build
 	signoff sim signoff/penrill.toml enable --corner tt
@@ -50,6 +50,23 @@ crossings: build
 # tail of the code-31 current after the settle switch opens, about 300 us a corner, outside CI
 tail: build
 	for corner in tt ss_cold ss_hot ff_hot; do signoff sim signoff/penrill.toml tail --corner $$corner || exit 1; done
+
+# datasheet pictures, about 40 minutes on two cores, outside CI
+# signoff sim exits 1 when a row misses, and --at sets every row of a bench to the same range, so
+# its status is not read here. plots.py fails on any table that is missing, empty or garbled.
+PLOTS := build/plots
+SIM := signoff sim signoff/penrill.toml
+
+plots: build
+	( $(SIM) enable --corner tt -j 1 --out $(PLOTS)/enable_tt; \
+	  $(SIM) dnl --corner tt --samples 30 --at high_range=1 -j 1 --out $(PLOTS)/dnl_high_tt ) & \
+	( for corner in tt ss_cold ss_hot ff_hot; do \
+	    $(SIM) fs --corner $$corner --at high_range=0,1 --samples 0 -j 1 --out $(PLOTS)/fs_$$corner; \
+	    $(SIM) noise --corner $$corner --samples 0 -j 1 --out $(PLOTS)/noise_$$corner; \
+	  done; \
+	  $(SIM) dnl --corner tt --samples 30 --at high_range=0 -j 1 --out $(PLOTS)/dnl_low_tt ); \
+	wait
+	$(PYTHON) scripts/plots.py --runs $(PLOTS) --out doc
 
 clean:
 	rm -rf build spec
