@@ -26,13 +26,11 @@ DPI = 100
 
 # run folders
 
-def run_folder(runs, bench, corner, high_range=None, sample=None):
+def run_folder(runs, bench, corner, high_range=None):
     """The folder of one simulation inside a signoff sim output folder."""
     name = corner
     if high_range is not None:
         name += f"_high_range_{float(high_range):.1f}"
-    if sample is not None:
-        name += f"_sample_{sample}"
     folder = Path(runs) / "spec" / bench / name
     if not folder.is_dir():
         raise MeasureError(f"{folder}: no such run folder")
@@ -52,10 +50,10 @@ def corner_vdd(folder):
     deck = Path(folder) / "run.sp"
     if not deck.is_file():
         raise MeasureError(f"{deck}: no such deck")
-    match = re.search(r"^\.param vdd=([0-9.eE+-]+)\s*$", deck.read_text(), re.MULTILINE)
-    if not match:
-        raise MeasureError(f"{deck}: no .param vdd line")
-    return float(match.group(1))
+    values = set(re.findall(r"^\.param vdd=([0-9.eE+-]+)\s*$", deck.read_text(), re.MULTILINE))
+    if len(values) != 1:
+        raise MeasureError(f"{deck}: {len(values)} values of vdd, not one")
+    return float(values.pop())
 
 
 def views(folder):
@@ -247,21 +245,22 @@ def draw_enable(data, path):
 
     # last steps and the settling after the settle switch opens
     start = 1e6 * data["ramp"][-4][1] - 0.1
-    stop = min(times[-1], start + 2.4)
+    stop = 1e6 * data["ramp"][-1][2]
     window = [(time, amp) for time, amp in zip(times, amps) if start <= time <= stop]
     zoom.plot([time for time, _ in window], [amp for _, amp in window], lw=0.7, color="C0", label="pin current")
-    zoom.axhline(final, color="k", lw=0.7, label=f"settled code 31, {final:.3f} mA")
+    zoom.axhline(final, color="k", lw=0.7, label=f"settled code 31 (static copy), {final:.3f} mA")
     for sign in (1, -1):
         zoom.axhline(final * (1 + sign * SETTLE_BAND), color="C3", lw=0.7, ls="--",
                      label="1% band" if sign > 0 else None)
     zoom.set_ylim(final * 0.86, final * 1.03)
     zoom.set_xlabel("time (us)")
+    zoom.set_ylabel("pin current (mA)")
     zoom.set_title("codes 28 to 31 and settling")
     zoom.legend(loc="lower right")
     zoom.grid(alpha=0.3)
 
     fig.suptitle("Enable, high range, tt", fontsize=9)
-    save(plt, fig, path, f"bench enable, {view_label([data['folder']])}")
+    save(plt, fig, path, f"bench enable, {view_label([data['folder']])}, sequencer through d_cosim")
 
 
 def draw_compliance(data, path):
@@ -312,7 +311,7 @@ def draw_dnl(data, path, corner="tt"):
                           label=f"{len(run['samples'])} samples, worst {worst:.3f} LSB")
         axis.plot(codes, run["nominal"], marker=".", ms=3, lw=0.8, color="C0", label="nominal")
         for limit in (DNL_LSB, -DNL_LSB):
-            axis.axhline(limit, color="C3", lw=0.8, ls="--", label="limit" if limit > 0 else None)
+            axis.axhline(limit, color="C3", lw=0.8, ls="--", label="limit, 0.5 LSB" if limit > 0 else None)
         axis.set_ylim(-0.6, 0.6)
         axis.set_xlim(0.5, 31.5)
         axis.set_xlabel("code")
