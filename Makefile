@@ -64,6 +64,7 @@ plots: build
 	    $(SIM) fs --corner $$corner --at high_range=0,1 --samples 0 -j 1 --out $(PLOTS)/fs_$$corner; \
 	    $(SIM) noise --corner $$corner --samples 0 -j 1 --out $(PLOTS)/noise_$$corner; \
 	  done; \
+	  $(SIM) dnl --corner tt --at high_range=0,1 --samples 0 -j 1 --out $(PLOTS)/dnl_nominal_tt; \
 	  $(SIM) dnl --corner tt --samples 30 --at high_range=0 -j 1 --out $(PLOTS)/dnl_low_tt ); \
 	wait
 	$(PYTHON) scripts/plots.py --runs $(PLOTS) --out doc

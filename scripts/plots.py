@@ -191,13 +191,14 @@ def dnl_of(folder):
     return steps
 
 
-def dnl_data(runs_by_range, corner="tt", samples=SAMPLES):
+def dnl_data(nominal_runs, runs_by_range, corner="tt", samples=SAMPLES):
+    """DNL of the nominal run and of each mismatch sample; signoff runs the nominal only with no samples asked for."""
     data = {}
     for high_range, runs in runs_by_range.items():
         folders = sample_folders(runs, "dnl", corner, high_range)
         if len(folders) != samples:
             raise MeasureError(f"{runs}: {len(folders)} mismatch samples of the dnl bench, not {samples}")
-        nominal = run_folder(runs, "dnl", corner, high_range)
+        nominal = run_folder(nominal_runs, "dnl", corner, high_range)
         data[high_range] = {
             "folders": [nominal, *folders],
             "nominal": dnl_of(nominal),
@@ -336,7 +337,7 @@ def main(arguments):
         enable = enable_data(runs / "enable_tt")
         fs = fs_data({corner: runs / f"fs_{corner}" for corner in CORNERS})
         noise = noise_data({corner: runs / f"noise_{corner}" for corner in CORNERS})
-        dnl = dnl_data({0: runs / "dnl_low_tt", 1: runs / "dnl_high_tt"})
+        dnl = dnl_data(runs / "dnl_nominal_tt", {0: runs / "dnl_low_tt", 1: runs / "dnl_high_tt"})
         labels = [view_label([enable["folder"]]), view_label([run["folder"] for run in fs.values()]),
                   view_label([run["folder"] for run in noise.values()]),
                   view_label([folder for run in dnl.values() for folder in run["folders"]])]

@@ -167,7 +167,7 @@ def test_dnl_needs_every_sample(tmp_path):
     assert [path.name for path in plots.sample_folders(tmp_path, "dnl", "tt", 0)] == [
         "tt_high_range_0.0_sample_2", "tt_high_range_0.0_sample_10"]
     with pytest.raises(MeasureError):
-        plots.dnl_data({0: tmp_path}, samples=30)
+        plots.dnl_data(tmp_path, {0: tmp_path}, samples=30)
     # the right count with no tables in the folders fails as well
     with pytest.raises(MeasureError):
-        plots.dnl_data({0: tmp_path}, samples=2)
+        plots.dnl_data(tmp_path, {0: tmp_path}, samples=2)
