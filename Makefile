@@ -51,7 +51,7 @@ crossings: build
 tail: build
 	for corner in tt ss_cold ss_hot ff_hot; do signoff sim signoff/penrill.toml tail --corner $$corner || exit 1; done
 
-# datasheet pictures, about 80 minutes on two cores, outside CI
+# datasheet pictures, about 75 minutes on two cores, outside CI
 # signoff sim exits 1 when a row misses, and --at sets every row of a bench to the same range, so
 # its status is not read here. plots.py fails on any table that is missing, empty or garbled.
 PLOTS := build/plots
