@@ -3,7 +3,7 @@ PYTHON ?= python3
 PYTHON_EXE ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all build array layout picture seq flow signoff rules pytest test crossings tail linearity spectrum clean
+.PHONY: all build array layout picture seq flow signoff rules pytest test crossings tail linearity spectrum plots clean
 
 all: build
 	signoff sim signoff/penrill.toml enable --corner tt
@@ -61,6 +61,24 @@ linearity: build
 
 spectrum: build
 	$(PYTHON) model/records.py spectrum
+
+# datasheet pictures, about 75 minutes on two cores, outside CI
+# signoff sim exits 1 when a row misses, and --at sets every row of a bench to the same range, so
+# its status is not read here. plots.py fails on any table that is missing, empty or garbled.
+PLOTS := build/plots
+SIM := signoff sim signoff/penrill.toml
+
+plots: build
+	( $(SIM) enable --corner tt -j 1 --out $(PLOTS)/enable_tt; \
+	  $(SIM) dnl --corner tt --samples 30 --at high_range=1 -j 1 --out $(PLOTS)/dnl_high_tt ) & \
+	( for corner in tt ss_cold ss_hot ff_hot; do \
+	    $(SIM) fs --corner $$corner --at high_range=0,1 --samples 0 -j 1 --out $(PLOTS)/fs_$$corner; \
+	    $(SIM) noise --corner $$corner --samples 0 -j 1 --out $(PLOTS)/noise_$$corner; \
+	  done; \
+	  $(SIM) dnl --corner tt --at high_range=0,1 --samples 0 -j 1 --out $(PLOTS)/dnl_nominal_tt; \
+	  $(SIM) dnl --corner tt --samples 30 --at high_range=0 -j 1 --out $(PLOTS)/dnl_low_tt ); \
+	wait
+	$(PYTHON) scripts/plots.py --runs $(PLOTS) --out doc
 
 clean:
 	rm -rf build spec
