@@ -142,7 +142,23 @@ At the crossings of the ranges outside the four corners (``make crossings``, des
 Plots
 -----
 
-PLOTS
+The plots are drawn by ``scripts/plots.py`` (``make plots``) from the tables that the benches write. Every run behind them simulates the unit array from its extraction with capacitance and every other block from its schematic.
+
+.. figure:: penrill_enable.png
+
+   Enable at tt, high range: ramp to code 31, ramp down to code 7 from 8.9 us, and disable (``signoff sim signoff/penrill.toml enable --corner tt``). The right panel shows the last steps and the settling against the settled code-31 current of the static copy.
+
+.. figure:: penrill_compliance.png
+
+   Full-scale current against the pin voltage in both ranges at the four corners, as the change from the current at 2.0 V (``signoff sim signoff/penrill.toml fs --corner C --at high_range=0,1 --samples 0``).
+
+.. figure:: penrill_noise.png
+
+   Output current noise at high-range full scale at the four corners, with the bench reference's noise included (``signoff sim signoff/penrill.toml noise --corner C --samples 0``).
+
+.. figure:: penrill_dnl.png
+
+   DNL of every code step at tt over 30 fixed-seed mismatch samples in each range, with the nominal run (``signoff sim signoff/penrill.toml dnl --corner tt --samples 30 --at high_range=R``, and ``--samples 0`` for the nominal).
 
 Model
 -----
@@ -230,7 +246,41 @@ Records from the model
 
 Two records are too long for CI and are made from the model with its parameters at each corner.
 
-RECORDS
+``make linearity`` runs the ``model`` bench with 30 fixed-seed mismatch samples at each corner, so that the bit-group currents carry the array's mismatch, and steps the model through every code in both ranges with the pin at 2.0 V. DNL and INL are taken against the line through codes 0 and 31. The last run (2026-12-26, on the circuit of this datasheet) gave:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 20 20 20
+
+   * - Corner
+     - Range
+     - Samples
+     - Worst DNL (LSB)
+     - Worst INL (LSB)
+   * - tt
+     - high / low
+     - 30 / 30
+     - 0.034 / 0.053
+     - 0.031 / 0.049
+   * - ss_cold
+     - high / low
+     - 30 / 30
+     - 0.036 / 0.057
+     - 0.032 / 0.052
+   * - ss_hot
+     - high / low
+     - 29 / 29
+     - 0.030 / 0.047
+     - 0.027 / 0.043
+   * - ff_hot
+     - high / low
+     - 30 / 30
+     - 0.031 / 0.049
+     - 0.028 / 0.045
+
+Every sample meets the 0.5 LSB DNL limit. Sample 12 at ss_hot gave no parameters and is recorded as a failure of the run: the core's operating point in the low range needed ngspice's transient fallback there, which the bench refuses. The transistors' own DNL at tt (``dnl`` row, table above) reaches 0.079 LSB in the low range, against 0.053 LSB from the model, because the model's groups come from the array block with its drains held at one voltage, so the steering cells' share of the error is not in them.
+
+``make spectrum`` records the pin current of the model over the first 20 us after ``en``, through the ramp to code 31, and the level of its tones at the 5 MHz step rate and its harmonics, relative to the settled current: -46.3 dBc at 5 MHz, -50.0 dBc at 10 MHz, -59.0 dBc at 15 MHz and -66.0 dBc at 20 MHz, the same at every corner, because the model's steps are ideal and the corner only scales the LSB.
 
 Layout
 ------
