@@ -278,7 +278,7 @@ Two records are too long for CI and are made from the model with its parameters 
      - 0.031 / 0.049
      - 0.028 / 0.045
 
-Every sample meets the 0.5 LSB DNL limit. Sample 12 at ss_hot gave no parameters and is recorded as a failure of the run: the core's operating point in the low range needed ngspice's transient fallback there, which the bench refuses. The transistors' own DNL at tt (``dnl`` row, table above) reaches 0.079 LSB in the low range, against 0.053 LSB from the model, because the model's groups come from the array block with its drains held at one voltage, so the steering cells' share of the error is not in them.
+Every sample meets the 0.5 LSB DNL limit. Sample 12 at ss_hot gave no parameters and is recorded as a failure of the run: the core's operating point in the low range needed ngspice's transient fallback there, which the bench refuses. The transistors' own DNL at tt (``dnl`` row, table above) reaches 0.079 LSB in the low range, against 0.053 LSB from the model. The two draw their samples on different netlists, and the model's groups leave out the steering cells, so only the size of the figures can be compared.
 
 ``make spectrum`` records the pin current of the model over the first 20 us after ``en``, through the ramp to code 31, and the level of its tones at the 5 MHz step rate and its harmonics, relative to the settled current: -46.3 dBc at 5 MHz, -50.0 dBc at 10 MHz, -59.0 dBc at 15 MHz and -66.0 dBc at 20 MHz, the same at every corner, because the model's steps are ideal and the corner only scales the LSB.
 
