@@ -78,13 +78,19 @@ def knee(volts, amps, fraction=0.99):
     raise MeasureError("the current never reaches the knee")
 
 
-def dnl_lsb(currents):
-    """Largest absolute step error, in LSB taken from the end points, over a code-ordered list."""
+def endpoint_lsb(currents):
+    """The LSB of a code-ordered list of currents, from its end points."""
     if len(currents) < 3:
-        raise MeasureError("DNL needs three or more codes")
+        raise MeasureError("a code-ordered list needs three or more codes")
     lsb = (currents[-1] - currents[0]) / (len(currents) - 1)
     if lsb <= 0:
         raise MeasureError(f"the full-scale step is {lsb:g}, so the codes do not rise")
+    return lsb
+
+
+def dnl_lsb(currents):
+    """Largest absolute step error, in LSB taken from the end points, over a code-ordered list."""
+    lsb = endpoint_lsb(currents)
     return max(abs((upper - lower) / lsb - 1.0) for lower, upper in zip(currents, currents[1:]))
 
 

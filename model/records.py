@@ -10,7 +10,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 
-from measure import MeasureError, dnl_lsb  # noqa: E402
+from measure import MeasureError, dnl_lsb, endpoint_lsb  # noqa: E402
 
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_hot"]
 RUNS = ROOT / "build" / "signoff" / "penrill.sim.model" / "spec" / "model"
@@ -67,11 +67,7 @@ def simulate(folder, values, record, high_range):
 
 def inl_lsb(currents):
     """Largest distance of a code's current from the line through the end points, in LSB."""
-    if len(currents) < 3:
-        raise MeasureError("INL needs three or more codes")
-    lsb = (currents[-1] - currents[0]) / (len(currents) - 1)
-    if lsb <= 0:
-        raise MeasureError(f"the full-scale step is {lsb:g}, so the codes do not rise")
+    lsb = endpoint_lsb(currents)
     return max(abs((current - currents[0]) / lsb - code) for code, current in enumerate(currents))
 
 

@@ -102,11 +102,7 @@ def deviation_pct(volts, amps, at=2.0):
 
 def step_dnl(currents):
     """DNL of each code from 1 to 31 in LSB, with the LSB taken from the end points as measure.dnl_lsb does."""
-    if len(currents) < 3:
-        raise MeasureError("DNL needs three or more codes")
-    lsb = (currents[-1] - currents[0]) / (len(currents) - 1)
-    if lsb <= 0:
-        raise MeasureError(f"the full-scale step is {lsb:g}, so the codes do not rise")
+    lsb = measure.endpoint_lsb(currents)
     return [(upper - lower) / lsb - 1.0 for lower, upper in zip(currents, currents[1:])]
 
 
