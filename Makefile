@@ -51,7 +51,7 @@ test: signoff rules pytest
 crossings: build
 	bash scripts/crossings.sh 2>&1 | tee build/crossings.txt; exit $${PIPESTATUS[0]}
 
-# tail of the code-31 current after the settle switch opens, about 300 us a corner, outside CI
+# tail of the code-31 current after the settle switch opens, 1 ms a corner, outside CI
 tail: build
 	for corner in tt ss_cold ss_hot ff_hot; do signoff sim signoff/penrill.toml tail --corner $$corner || exit 1; done
 

@@ -32,7 +32,7 @@ rcode4 codesource code4 50
 set wr_singlescale
 set wr_vecnames
 save i(vpinsense) v(clk) v(ready) v(xdut.xcore.ga)
-tran 2n 300u 0 100n
+tran 2n 1m 0 100n
 let ipin = i(vpinsense)
 wrdata tail_wave.txt ipin v(clk) v(ready) v(xdut.xcore.ga)
 .endc

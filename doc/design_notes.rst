@@ -83,7 +83,11 @@ With vddio ramped before vdd, ``vcas`` was pulled up to 0.14 V through the casco
 Filter noise at 10 kHz
 ----------------------
 
-The smaller resistor of the leakage fix raised the noise at 10 kHz, which sits above the filter's pole, from 1320 to 1457 pA/rtHz at tt (``signoff sim signoff/penrill.toml noise --corner tt``, schematic), and the stretch line of 1000 pA/rtHz is missed at every corner (1182 to 1657 pA/rtHz). A trial with 192 pF (26 squares, 0.127 mm2) gave 956 pA/rtHz at ff_hot, but it slows the closed-switch time constant to about 0.43 us against the settle window of 1 us, which the binding enable rows rely on, so 96 pF was kept. At 1 MHz the noise is 31.4 to 39.7 pA/rtHz against the binding 100 pA/rtHz.
+The smaller resistor of the leakage fix raised the noise at 10 kHz, which sits above the filter's pole, from 1320 to 1457 pA/rtHz at tt (``signoff sim signoff/penrill.toml noise --corner tt``, schematic), and the stretch line of 1000 pA/rtHz was missed at every corner (1230 to 1669 pA/rtHz with the extracted array) and at the crossing ff, -20 C, 1.32 V (1704 pA/rtHz). A scratch copy of the noise deck that prints ngspice's per-device summary put 1.37 nA/rtHz of the 1.47 at tt in the four rppd strips, 0.34 nA/rtHz in each of the diode finger's two devices (flicker) and 0.155 nA/rtHz in the reference's shot noise, all of it through the filter. Above the pole the resistor's noise at the pin falls as C times the square root of R, or as the square root of the closed-switch time constant times the open one, so the row trades the gate's settling with the switch closed against the time it takes to settle with the switch open. Leakage on ``ga`` through R caps R on its own. Three attempts were made.
+
+1. 192 pF with 0.47 MOhm gave 956 pA/rtHz at ff_hot, but the closed-switch time constant of about 0.43 us was judged too slow for the 1 us settle window, and 96 pF was kept.
+2. Six strips (0.71 MOhm typical) and twenty-two 70 um squares (162 pF, 0.108 mm2 of cmim against 0.064) give 655 to 909 pA/rtHz at the four corners and 931 pA/rtHz at the crossing (``noise``, extracted array), with 30.3 to 35.8 pA/rtHz at 1 MHz. The gate poles move to 291 to 367 kHz closed and 1.02 to 1.48 kHz open (``model``), so the open filter settles with a time constant of 108 to 156 us. At ff_hot the pin current is within 0.16 % of its settled value 0.95 us after the last step, and ``ga`` is 0.01 mV from its closed value when the switch opens. ``enable`` at ff_hot, ss_cold and ss_hot gave settling of 6.44 to 6.46 us, overshoot of 0.07 to 0.22 % and glitches of 0.35 to 1.47 LSB, and ``enable_low`` at ff_hot and ss_hot low-range settling of 6.92 and 6.93 us. The low-range glitch at ff_hot, already over its row, moved from 2.105 to 2.111 LSB: at the 27 to 28 carry the step's kick lifts ``ga`` by 0.038 mV instead of 0.058 mV and so cancels a little less of the steering dip. The staircase error of the ramp grew to 0.07 to 0.11 LSB at those corners. This filter is kept. The ``tail`` bench now runs 1 ms, since 300 us covered only 1.9 to 2.7 of the open time constants.
+3. Fourteen strips (1.65 MOhm) with the 96 pF gave 915 pA/rtHz at ff_hot and 937 at the crossing, but the leakage drop across R reached 0.47 mV at ff_hot and the tail 0.48 % of full scale against the 0.5 % budget, with more to come at ff, -20 C, so it was dropped.
 
 Latch in the first unit steering cell
 -------------------------------------

@@ -105,7 +105,7 @@ The netlists and waveforms of the first circuit were read on the schematic with 
    * - After the ramp the settle switch opened and ``ga`` moved by the leakage drop across the filter resistor (0.26 mV at tt, 0.60 mV at ff_hot) and by the switch's injection (+0.16 mV), then decayed over 80 to 113 us. The enable bench read its final current 3.5 us later, so the ss_cold overshoot of 0.876 % was 1.10 % against the current 200 us later.
      - serious
      - Every enable figure is taken against the settled code-31 current of a static copy of the core in the same run. The filter is 0.47 MOhm and 96 pF, and the settle switch's well sits on ``gr``, so the drop and injection together stay under 0.5 % of full scale.
-     - ``enable`` at four corners, and ``make tail`` (300 us, clock stopped after ``ready``), recorded in the design notes.
+     - ``enable`` at four corners, and ``make tail`` (clock stopped after ``ready``), recorded in the design notes.
    * - At every major carry the pin current dipped 6.1 to 6.9 LSB and peaked 3.5 to 5.2 LSB for about 2 ns, because bit 4's wide gate rose after bits 0 to 3 fell, and a pair with both switches on split its current between ``vc`` and vdd.
      - serious
      - Bit n is 2^n copies of one unit steering cell with its own make-before-break driver, so every gate sees the same load and edge.

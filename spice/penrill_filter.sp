@@ -1,17 +1,20 @@
 * reference gate filter with its settle switch
 .subckt penrill_filter gr ga settle vdd vss
 
-* rppd, four 230 um strips in series
-* 0.47 MOhm typical. The lv gates of the unit fingers leak about 0.6 nA out of ga at ff_hot,
-* which leaves 0.24 mV across this resistance once the settle switch opens.
+* rppd, six 230 um strips in series
+* 0.71 MOhm typical. The lv gates of the unit fingers leak a few tenths of a nA out of ga at
+* ff_hot, which leaves about 0.2 mV across this resistance once the settle switch opens.
 xr0 gr r1 vss rppd w=0.5u l=230u b=0
 xr1 r1 r2 vss rppd w=0.5u l=230u b=0
 xr2 r2 r3 vss rppd w=0.5u l=230u b=0
-xr3 r3 ga vss rppd w=0.5u l=230u b=0
+xr3 r3 r4 vss rppd w=0.5u l=230u b=0
+xr4 r4 r5 vss rppd w=0.5u l=230u b=0
+xr5 r5 ga vss rppd w=0.5u l=230u b=0
 
-* cmim, thirteen 70 um squares, 96 pF
-* C times the square root of R stays near that of the 1.18 MOhm and 59 pF filter, which
-* holds the resistor's noise at the pin at 1 MHz
+* cmim, twenty-two 70 um squares, 162 pF
+* The resistor's noise at the pin falls as C times the square root of R, and this pair holds
+* it under 1 nA/rtHz at 10 kHz. The closed-switch time constant grows with C, to about 0.55 us
+* at ss_hot against the 1 us settle window.
 xc0 ga vss cap_cmim w=70u l=70u
 xc1 ga vss cap_cmim w=70u l=70u
 xc2 ga vss cap_cmim w=70u l=70u
@@ -25,6 +28,15 @@ xc9 ga vss cap_cmim w=70u l=70u
 xc10 ga vss cap_cmim w=70u l=70u
 xc11 ga vss cap_cmim w=70u l=70u
 xc12 ga vss cap_cmim w=70u l=70u
+xc13 ga vss cap_cmim w=70u l=70u
+xc14 ga vss cap_cmim w=70u l=70u
+xc15 ga vss cap_cmim w=70u l=70u
+xc16 ga vss cap_cmim w=70u l=70u
+xc17 ga vss cap_cmim w=70u l=70u
+xc18 ga vss cap_cmim w=70u l=70u
+xc19 ga vss cap_cmim w=70u l=70u
+xc20 ga vss cap_cmim w=70u l=70u
+xc21 ga vss cap_cmim w=70u l=70u
 
 * settle switch
 * a pmos passes the 0.9 V gate level where an nmos from vdd would not. About 250 ohm,

@@ -90,7 +90,7 @@ make            # builds the array netlist, its layout and the sequencer, then r
 make test       # what CI runs: every configuration in signoff/ through signoff run, the own layout rules, the unit tests
 make flow       # the sequencer through the stock OpenROAD flow, as CI's flow bench runs it
 make crossings  # each block's shortest bench at the crossings of the ranges, and the 30-sample DNL at every corner (outside CI)
-make tail       # the code-31 current over 300 us after the settle switch opens, at every corner (outside CI)
+make tail       # the code-31 current over 1 ms after the settle switch opens, at every corner (outside CI)
 make linearity  # the model's DNL and INL over every code, both ranges, 30 mismatch samples at every corner (outside CI)
 make spectrum   # the model's output spectrum over the enable ramp at every corner (outside CI)
 make plots      # the datasheet's plots from the benches' tables, with matplotlib (outside CI)
