@@ -16,21 +16,25 @@ xmirror_out vcas mirror vddio vddio sg13_hv_pmos w=20u l=1u ng=2
 xreplica vcas vcas vcrep vss sg13_hv_nmos w=8u l=0.45u
 
 * vc level
-* four thin-oxide diodes, which move about 0.1 V over process and temperature where the hv
-* diode moved 0.18 V. Each carries 16 uA in both ranges: three are switched out in the low
-* range, where one finger's current is a quarter. The fourth has a switch held on, so every
-* leg sees the same drop. The width is steep near 1.35 um (10% moves vc by 20 mV), so
-* it centres vc in its window and must be retuned with any change here.
+* four thin-oxide pMOS diodes, each carrying 16 uA in both ranges: three are switched out in
+* the low range, where one finger's current is a quarter. At 7.6/3 um and 16 uA the pMOS sits
+* close to its zero-temperature-coefficient point, so the level moves 10 to 17 mV from -20 to 85 C
+* and about 100 mV with process, where the nMOS diodes it replaced moved 170 mV in all. The
+* width centres vc in its window (10% moves it by about 24 mV).
 xinv low_range_n low_range vdd vss sg13g2_inv_1
-xlevel0 vcrep vcrep level0 vss sg13_lv_nmos w=1.35u l=3u
-xlevel1 vcrep vcrep level1 vss sg13_lv_nmos w=1.35u l=3u
-xlevel2 vcrep vcrep level2 vss sg13_lv_nmos w=1.35u l=3u
-xlevel3 vcrep vcrep level3 vss sg13_lv_nmos w=1.35u l=3u
-* switches drop about 3 mV at 16 uA
+xlevel0 level0 level0 vcrep vcrep sg13_lv_pmos w=7.6u l=3u
+xlevel1 level1 level1 vcrep vcrep sg13_lv_pmos w=7.6u l=3u
+xlevel2 level2 level2 vcrep vcrep sg13_lv_pmos w=7.6u l=3u
+xlevel3 level3 level3 vcrep vcrep sg13_lv_pmos w=7.6u l=3u
+* switches drop about 3 mV at 16 uA. The shunts short the diodes that are switched out, because
+* a floating diode node stalled every dc point at ss_cold in gmin stepping.
 xkeep0 level0 vdd vss vss sg13_lv_nmos w=4u l=0.13u
 xselect1 level1 low_range_n vss vss sg13_lv_nmos w=4u l=0.13u
+xshunt1 level1 low_range_n vcrep vcrep sg13_lv_pmos w=1u l=0.13u
 xselect2 level2 low_range_n vss vss sg13_lv_nmos w=4u l=0.13u
+xshunt2 level2 low_range_n vcrep vcrep sg13_lv_pmos w=1u l=0.13u
 xselect3 level3 low_range_n vss vss sg13_lv_nmos w=4u l=0.13u
+xshunt3 level3 low_range_n vcrep vcrep sg13_lv_pmos w=1u l=0.13u
 
 * pull-down
 * sinks the replica current with vcas near 10 mV while the sink is off or vdd is absent
@@ -50,14 +54,17 @@ xmirror_dump vcasd mirror vddio vddio sg13_hv_pmos w=20u l=1u ng=2
 * and over 31 cells it moved the pin by about 1.5 LSB in the low range at ff_hot.
 xreplica_dump vcasd vcasd vcrepd vss sg13_hv_nmos w=5u l=0.45u
 * the same four diodes and switches as the output's level
-xleveld0 vcrepd vcrepd leveld0 vss sg13_lv_nmos w=1.35u l=3u
-xleveld1 vcrepd vcrepd leveld1 vss sg13_lv_nmos w=1.35u l=3u
-xleveld2 vcrepd vcrepd leveld2 vss sg13_lv_nmos w=1.35u l=3u
-xleveld3 vcrepd vcrepd leveld3 vss sg13_lv_nmos w=1.35u l=3u
+xleveld0 leveld0 leveld0 vcrepd vcrepd sg13_lv_pmos w=7.6u l=3u
+xleveld1 leveld1 leveld1 vcrepd vcrepd sg13_lv_pmos w=7.6u l=3u
+xleveld2 leveld2 leveld2 vcrepd vcrepd sg13_lv_pmos w=7.6u l=3u
+xleveld3 leveld3 leveld3 vcrepd vcrepd sg13_lv_pmos w=7.6u l=3u
 xkeepd0 leveld0 vdd vss vss sg13_lv_nmos w=4u l=0.13u
 xselectd1 leveld1 low_range_n vss vss sg13_lv_nmos w=4u l=0.13u
+xshuntd1 leveld1 low_range_n vcrepd vcrepd sg13_lv_pmos w=1u l=0.13u
 xselectd2 leveld2 low_range_n vss vss sg13_lv_nmos w=4u l=0.13u
+xshuntd2 leveld2 low_range_n vcrepd vcrepd sg13_lv_pmos w=1u l=0.13u
 xselectd3 leveld3 low_range_n vss vss sg13_lv_nmos w=4u l=0.13u
+xshuntd3 leveld3 low_range_n vcrepd vcrepd sg13_lv_pmos w=1u l=0.13u
 * With vdd absent the level switches are off, and this sinks the copy's current so that vcasd
 * stays low and no gate-source voltage above the kit's rating appears on the dump cascode.
 xabsent vcasd vdd_absent vss vss sg13_hv_nmos w=4u l=0.45u
