@@ -73,7 +73,10 @@ When the settle switch opened after a ramp, ``ga`` fell by 0.61 mV at ff_hot acr
 Output node outside its window
 ------------------------------
 
-``vc`` came from a thick-oxide diode in the replica stack, which moved 175 mV over the corners, and the low range sat 80 to 90 mV under the high range. At ff_hot the low range gave 0.570 V (``fs``, schematic of the first circuit), under the 0.70 V at which the output steering switch stays saturated. The level is now four thin-oxide diodes of 1.35/3 um at 16 uA each, three of them switched out in the low range, so each carries the same current in both ranges. ``vc`` now lies between 0.720 and 0.822 V at the four corners in both ranges. The width is steep (10 % moves ``vc`` by about 20 mV), so it must be retuned with any change in the replica.
+``vc`` came from a thick-oxide diode in the replica stack, which moved 175 mV over the corners, and the low range sat 80 to 90 mV under the high range. At ff_hot the low range gave 0.570 V (``fs``, schematic of the first circuit), under the 0.70 V at which the output steering switch stays saturated. The level is now four thin-oxide diodes of 1.35/3 um at 16 uA each, three of them switched out in the low range, so each carries the same current in both ranges. ``vc`` then lay between 0.720 and 0.822 V at the four corners in both ranges, but at the crossing ff, -20 C, 1.32 V it fell to 0.650 V (high range) and 0.667 V (low range), and the stretch row on compliance read 0.1017 % there in the low range (``make crossings``). The thin-oxide nMOS level rises with temperature and falls with the fast process, 167 mV over the corners and crossings against the 150 mV window, so no width centres it. Two more attempts followed the width tuning.
+
+1. An nMOS level at its zero-temperature-coefficient point was dropped on paper, from operating points of single diodes at 16 uA at ss, tt and ff and at -20, 27 and 85 C. There its gate-source voltage is only 0.38 to 0.52 V with 80 to 90 mV of process spread, against the 0.73 V that the level needs. Two stacked diodes double the spread, and an rppd drop in series adds the resistor's own spread, about 143 mV in all.
+2. The level is now four thin-oxide pMOS diodes of 7.6/3 um, each with its source and well on the replica's source and 16 uA in both ranges. Near that current density the pMOS sits close to its zero-temperature-coefficient point, so the level moves 10 to 17 mV from -20 to 85 C and about 100 mV with process. ``vc`` now lies between 0.722 and 0.840 V at the four corners and the five crossings in both ranges, and compliance is 0.080 % or less everywhere (``signoff sim signoff/penrill.toml fs`` and ``signoff sim signoff/crossings/penrill_crossings.toml fs`` with ``--at high_range=0,1 --samples 0``). The dump cascode's level is the same, so ``vdump`` still follows ``vc``. At ff, -20 C the compliance had come from the unit drains, which with the old level sat 64 mV lower and followed ``vc`` through switches already in triode, and from 65 mV more across the cascode at the top of the sweep. The first version of this level (7.8 um) stalled ``fs`` at ss_cold for 19 minutes of CPU in the low range: the three diodes switched out left their nodes floating near 0.745 V, and every point of the knee sweep went through gmin stepping. A 1/0.13 um pMOS now shorts each diode that is switched out, and the same sweep by hand took 8 s instead of 78 s. The width was then set at 7.6 um, where the low-range glitch at ff_hot is lowest with 10 mV left under the 0.85 V ceiling at ss_hot: 7.8 um gave 2.124 LSB in ``enable_low`` at ff_hot and 7.6 um gives 2.046 LSB, with the old gate filter.
 
 Pin current at power-up with vddio first
 ----------------------------------------
@@ -123,6 +126,8 @@ Crossings on the present circuit
 - ``stress``: every lv terminal pair at 1.32 V or less, cascode gate-source 1.08 V or less, gate-drain and drain-source 3.595 and 3.600 V against 3.6 V, current into an absent vdd 0.0004 uA or less, pin leakage 0.023 uA or less.
 - ``poweron``: pin current 0.27 uA or less, ``vcas`` 0.126 V or less.
 - ``dnl`` without mismatch, both ranges: every run went through, 0.0004 to 0.0036 LSB.
+
+After the changes of the next session (the pMOS level and the 162 pF filter), ``fs`` at the five crossings met ``vc_window`` (0.722 V or more) and ``compliance_tight`` (0.080 % or less), and ``noise`` at the five crossings gave 30.3 to 34.8 pA/rtHz at 1 MHz and 673 to 931 pA/rtHz at 10 kHz. ``make crossings`` as a whole, with the 240-run DNL, was not rerun on that circuit.
 
 The 30-sample DNL ran every one of its 240 runs through (30 samples, both ranges, four corners): worst 0.082 LSB (ss_cold, low range, sample 5). By corner and range, the worst sample gives 0.079 and 0.047 LSB at tt (low, high), 0.082 and 0.047 at ss_cold, 0.068 and 0.038 at ss_hot, and 0.071 and 0.043 at ff_hot. The ``fs`` call of the target exits non-zero on the two listed misses above, so the target ends with one failed run.
 
