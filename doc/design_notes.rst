@@ -129,7 +129,7 @@ Crossings on the present circuit
 
 The 30-sample DNL ran every one of its 240 runs through (30 samples, both ranges, four corners): worst 0.082 LSB (ss_cold, low range, sample 5). By corner and range, the worst sample gives 0.079 and 0.047 LSB at tt (low, high), 0.082 and 0.047 at ss_cold, 0.068 and 0.038 at ss_hot, and 0.071 and 0.043 at ff_hot. The ``fs`` call of the target exits non-zero on the two listed misses above, so the target ends with one failed run.
 
-With the pMOS level and the 162 pF filter of the entries above, ``fs`` at the five crossings meets ``vc_window`` (0.722 V or more) and ``compliance_tight`` (0.080 % or less), and ``noise`` there gives 30.3 to 34.8 pA/rtHz at 1 MHz and 673 to 931 pA/rtHz at 10 kHz. ``make crossings`` as a whole, with the 240-run DNL, has not been rerun on that circuit.
+With the pMOS level of the entry 'Output node outside its window', ``fs`` at the five crossings meets ``vc_window`` (0.722 V or more) and ``compliance_tight`` (0.080 % or less). With the 162 pF filter of the entry 'Filter noise at 10 kHz', ``noise`` there gives 30.3 to 34.8 pA/rtHz at 1 MHz and 673 to 931 pA/rtHz at 10 kHz. ``make crossings`` as a whole, with the 240-run DNL, has not been rerun on that circuit.
 
 Operating points of the fs bench that fell back
 -----------------------------------------------
