@@ -68,7 +68,7 @@ With vdd held at 0 V and vddio up, the n-wells of the pMOS range switch and sett
 Leakage step on the array gate
 ------------------------------
 
-When the settle switch opened after a ramp, ``ga`` fell by 0.61 mV at ff_hot across the 1.18 MOhm filter resistor, and the current then decayed over about 100 us. An operating point of the ``fs`` circuit at ff_hot with zero-volt sense sources in every gate and well on ``ga`` named the path: the thin-oxide gates of the 124 unit fingers leak 0.655 nA (about 5.3 pA each) out of ``ga``, partly offset by 0.128 nA that flowed from vdd through the settle switch's well into its diffusions. The fingers' thick-oxide gates, the replica gate and the rppd body leak nothing that matters. This copy of the deck was run once and is not kept. The filter is now 0.47 MOhm and 96 pF (thirteen 70 um cmim squares, 0.064 mm2 against 0.039 mm2 before), so the same 0.59 nA leaves 0.24 mV with best-case R, and the switch's well no longer leaks into ``ga``. The ``tail`` bench (``make tail``, the whole circuit with the clock stopped after ``ready``, 300 us, schematic) gives a peak over the settled current of 0.160 % (tt), 0.131 % (ss_cold), 0.107 % (ss_hot) and 0.244 % (ff_hot), against the 0.5 % budget for leakage and switch injection together. The switch's injection alone is +0.10 to +0.14 mV on ``ga``. With the 162 pF filter of the entry 'Filter noise at 10 kHz' and the bench run over 1 ms, ``make tail`` on commit ad44d4d gives 0.138 % (tt), 0.103 % (ss_cold), 0.071 % (ss_hot) and 0.219 % (ff_hot), with the last 20 us within 2e-8 of the 20 us before, a leakage drop of 0.05 to 0.24 mV and an injection of 0.06 to 0.09 mV on ``ga``.
+When the settle switch opened after a ramp, ``ga`` fell by 0.61 mV at ff_hot across the 1.18 MOhm filter resistor, and the current then decayed over about 100 us. An operating point of the ``fs`` circuit at ff_hot with zero-volt sense sources in every gate and well on ``ga`` named the path: the thin-oxide gates of the 124 unit fingers leak 0.655 nA (about 5.3 pA each) out of ``ga``, partly offset by 0.128 nA that flowed from vdd through the settle switch's well into its diffusions. The fingers' thick-oxide gates, the replica gate and the rppd body leak nothing that matters. This copy of the deck was run once and is not kept. The filter is now 0.47 MOhm and 96 pF (thirteen 70 um cmim squares, 0.064 mm2 against 0.039 mm2 before), so the same 0.59 nA leaves 0.24 mV with best-case R, and the switch's well no longer leaks into ``ga``. The ``tail`` bench (``make tail``, the whole circuit with the clock stopped after ``ready``, 300 us, schematic) gives a peak over the settled current of 0.160 % (tt), 0.131 % (ss_cold), 0.107 % (ss_hot) and 0.244 % (ff_hot), against the 0.5 % budget for leakage and switch injection together. The switch's injection alone is +0.10 to +0.14 mV on ``ga``. With the 162 pF filter of the entry 'Filter noise at 10 kHz' and the bench run over 1 ms, ``signoff sim signoff/penrill.toml tail`` at each corner (what ``make tail`` runs) on commit ad44d4d gives 0.138 % (tt), 0.103 % (ss_cold), 0.071 % (ss_hot) and 0.219 % (ff_hot), with the last 20 us within 2e-8 of the 20 us before, a leakage drop of 0.05 to 0.24 mV and an injection of 0.06 to 0.09 mV on ``ga``.
 
 Output node outside its window
 ------------------------------
