@@ -70,19 +70,19 @@ def pole_hz(folder, switch):
 
 
 def pin_point(folder, range_index):
-    """The pin current at 2.0 V and the output resistance from 1.9 to 2.1 V."""
+    """The pin current at 2.0 V, and the output resistance as the chord from 1.1 to 3.0 V.
+
+    Near 2.0 V the change over 0.2 V can sit under the solver's tolerance when the output resistance
+    is tens of megaohms, so the chord over the compliance range is taken."""
     table = read_table(folder / f"pin_{range_index}")
     volts = column(table, "v-sweep")
     amps = column(table, "ipin")
-    if len(volts) < 3 or volts[0] > 1.9 + 1e-9 or volts[-1] < 2.1 - 1e-9:
-        raise MeasureError(f"pin_{range_index} does not span 1.9 to 2.1 V")
-    low, middle, high = (interpolate(volts, amps, volt) for volt in (1.9, 2.0, 2.1))
-    lower, upper = (middle - low) / 0.1, (high - middle) / 0.1
-    if lower <= 0 or upper <= 0:
-        raise MeasureError(f"the pin current falls as the pin rises ({lower:g} and {upper:g} A/V)")
-    if max(lower, upper) > 3 * min(lower, upper):
-        raise MeasureError(f"the two halves of the pin sweep disagree ({lower:g} and {upper:g} A/V)")
-    return middle, 0.2 / (high - low)
+    if len(volts) < 3 or volts[0] > 1.1 + 1e-9 or volts[-1] < 3.0 - 1e-9:
+        raise MeasureError(f"pin_{range_index} does not span 1.1 to 3.0 V")
+    low, middle, high = (interpolate(volts, amps, volt) for volt in (1.1, 2.0, 3.0))
+    if high <= low:
+        raise MeasureError(f"the pin current falls as the pin rises ({low:g} A at 1.1 V, {high:g} A at 3.0 V)")
+    return middle, (3.0 - 1.1) / (high - low)
 
 
 def model_fs(folder, parameters, high_range):

@@ -26,9 +26,9 @@ set wr_vecnames
 foreach range 1 0
   alterparam high_range = $range
   reset
-  * 1.8 V only starts the sweep: an operating point that needed source stepping has been seen
+  * 1.0 V only starts the sweep: an operating point that needed source stepping has been seen
   * 0.2 % off the solution that the next point continues to
-  dc vpin 1.8 2.1 0.1
+  dc vpin 1.0 3.0 0.1
   let ipin = -i(vpin)
   print ipin
   wrdata pin_$range ipin

@@ -48,33 +48,24 @@ def test_missing_gate_table_fails(tmp_path):
 # pin current and output resistance
 
 def test_pin_point(tmp_path):
-    write(tmp_path / "pin_1", ["v-sweep", "ipin"], [(v, 7.9e-3 + (v - 2.0) / 0.8e6) for v in (1.8, 1.9, 2.0, 2.1)])
+    volts = [1.0 + 0.1 * index for index in range(21)]
+    write(tmp_path / "pin_1", ["v-sweep", "ipin"], [(v, 7.9e-3 + (v - 2.0) / 0.8e6) for v in volts])
     current, resistance = bench.pin_point(tmp_path, 1)
     assert current == pytest.approx(7.9e-3, rel=1e-6)
     assert resistance == pytest.approx(0.8e6, rel=1e-3)
 
 
 def test_pin_current_falling_with_the_pin_fails(tmp_path):
-    write(tmp_path / "pin_1", ["v-sweep", "ipin"], [(v, 7.9e-3 - (v - 2.0) / 0.8e6) for v in (1.9, 2.0, 2.1)])
+    volts = [1.0 + 0.1 * index for index in range(21)]
+    write(tmp_path / "pin_1", ["v-sweep", "ipin"], [(v, 7.9e-3 - (v - 2.0) / 0.8e6) for v in volts])
     with pytest.raises(MeasureError):
         bench.pin_point(tmp_path, 1)
 
 
 def test_pin_sweep_short_of_the_span_fails(tmp_path):
-    write(tmp_path / "pin_1", ["v-sweep", "ipin"], [(v, 7.9e-3 + v * 1e-6) for v in (1.9, 2.0)])
+    write(tmp_path / "pin_1", ["v-sweep", "ipin"], [(v, 7.9e-3 + v * 1e-6) for v in (1.9, 2.0, 2.1)])
     with pytest.raises(MeasureError):
         bench.pin_point(tmp_path, 1)
-
-
-def test_pin_sweep_with_an_odd_point_fails(tmp_path):
-    points = [(1.8, 1.9712e-3), (1.9, 1.9761e-3), (2.0, 1.97215e-3), (2.1, 1.97216e-3)]
-    write(tmp_path / "pin_0", ["v-sweep", "ipin"], points)
-    with pytest.raises(MeasureError):
-        bench.pin_point(tmp_path, 0)
-    points = [(1.8, 1.9720e-3), (1.9, 1.97214e-3), (2.0, 1.97215e-3), (2.1, 1.97300e-3)]
-    write(tmp_path / "pin_0", ["v-sweep", "ipin"], points)
-    with pytest.raises(MeasureError):
-        bench.pin_point(tmp_path, 0)
 
 
 def test_groups_in_bit_order(tmp_path):
