@@ -6,7 +6,7 @@ Penrill
 
 Penrill sinks a programmable DC bias current from the cathode of a VCSEL. A 5-bit code sets the current in steps of 256 uA (7.94 mA full scale) or 64 uA (1.98 mA full scale), chosen by the ``high_range`` pin. The core runs from a 1.2 V supply and the output pin sits in a 3.3 V domain. Output current noise at 1 MHz is under 100 pA/rtHz at full scale, so the bias adds little intensity noise to the laser.
 
-The current is mirrored from a 64 uA reference into an array of 124 unit fingers. Each finger is an asymmetric self-cascode: an sg13_hv nMOS on the source side sets the threshold, and a short sg13_lv nMOS on the drain side with the same gate holds it in saturation without a cascode bias line. The reference enters a diode of the same fingers, one finger in the high range and four in the low range, and an rppd and cap_cmim low-pass filter (0.47 MOhm, 96 pF) on the shared gate sets the noise. Every unit has its own steering cell, which sends the unit's current to the output node ``vc`` or to a dump node held near ``vc`` by a copy of the output cascode. An sg13_hv cascode carries the current from ``vc`` to the pin.
+The current is mirrored from a 64 uA reference into an array of 124 unit fingers. Each finger is an asymmetric self-cascode: an sg13_hv nMOS on the source side sets the threshold, and a short sg13_lv nMOS on the drain side with the same gate holds it in saturation without a cascode bias line. The reference enters a diode of the same fingers, one finger in the high range and four in the low range, and an rppd and cap_cmim low-pass filter (0.71 MOhm, 162 pF) on the shared gate sets the noise. Every unit has its own steering cell, which sends the unit's current to the output node ``vc`` or to a dump node held near ``vc`` by a copy of the output cascode. An sg13_hv cascode carries the current from ``vc`` to the pin.
 
 A synthesized sequencer ramps the code by one LSB every two clock cycles on enable, on every code change and through every range change, so the laser never sees a step larger than one LSB. A switch across the filter resistor is closed at code 0 and through every ramp, so the gate follows the reference quickly, and opens 10 cycles after the ramp ends.
 
@@ -135,9 +135,9 @@ RUN_SENTENCE
 
 .. include:: datasheet_table.rst
 
-Two rows are not met. The low-range carry glitch reaches 2.10 LSB at ff_hot against 2 LSB, after three recorded attempts (design notes, 'Carry glitches in the low range'). The output noise at 10 kHz, a stretch row, is 1.2 to 1.7 nA/rtHz against 1 nA/rtHz, set by the filter resistor's thermal noise above the filter's pole.
+One row is not met: the low-range carry glitch reaches 2.05 LSB at ff_hot against 2 LSB, after three recorded attempts and the level change after them (design notes, 'Carry glitches in the low range' and 'Output node outside its window').
 
-At the crossings of the ranges outside the four corners (``make crossings``, design notes, 'Crossings on the present circuit'), ``vc`` at full scale falls to 0.650 V at ff, -20 C and 1.32 V, under its 0.70 V floor, while the unit drains keep 233 mV over the finger's knee, and the stretch row on compliance reads 0.1017 % there in the low range.
+At the five crossings of the ranges outside the four corners, ``fs`` gives ``vc`` at full scale of 0.722 V or more and compliance of 0.080 % or less, and ``noise`` gives at most 34.8 pA/rtHz at 1 MHz and 931 pA/rtHz at 10 kHz (design notes, 'Crossings on the present circuit'). The 30-sample DNL at every corner was last run on an earlier circuit, at most 0.082 LSB.
 
 Plots
 -----
@@ -163,11 +163,11 @@ The plots are drawn by ``scripts/plots.py`` (``make plots``) from the tables tha
 Model
 -----
 
-``model/penrill_model.sv`` is a real-number SystemVerilog model of the sink with the sequencer's RTL inside. The pin current is the sum of the steered bit groups times the unit current of the selected range, plus the pin voltage's departure from 2.0 V over the output resistance, taken in proportion to the steered units. The unit current follows the LSB of the selected range with a first-order response, with the closed-switch pole while ``settle`` is high and the filter's pole once it opens, and moves by the leakage offset across the filter resistor once the switch is open. The current is 0 while the cascode is disabled.
+``model/penrill_model.sv`` is a real-number SystemVerilog model of the sink with the sequencer's RTL inside. The pin current is the sum of the steered bit groups times the unit current of the selected range, plus the pin voltage's departure from 2.0 V over the output resistance, taken in proportion to the steered units. The output resistance is the chord of the full-scale current from 1.1 to 3.0 V, because the curve turns up above about 2.5 V and its slope near 2.0 V can lie under the solver's tolerance. The unit current follows the LSB of the selected range with a first-order response, with the closed-switch pole while ``settle`` is high and the filter's pole once it opens, and moves by the leakage offset across the filter resistor once the switch is open. The current is 0 while the cascode is disabled.
 
-Its parameters come from block simulations that the ``model`` bench makes at each corner, on the same netlists as the sign-off rows: the array with its range switch, filter and reference, its drains held at 0.7 V, for the bit-group currents, the leakage offset (switch open against closed) and the gate poles (ac, current into the diode); and the whole core at code 31 for the output resistance (pin 1.9 to 2.1 V). The bench then runs the model in Icarus and compares its high-range full scale with the core's at 2.0 V (row ``model_fs``, 1 %).
+Its parameters come from block simulations that the ``model`` bench makes at each corner, on the same netlists as the sign-off rows: the array with its range switch, filter and reference, its drains held at 0.7 V, for the bit-group currents, the leakage offset (switch open against closed) and the gate poles (ac, current into the diode); and the whole core at code 31 for the output resistance (pin swept from 1.0 to 3.0 V). The bench then runs the model in Icarus and compares its high-range full scale with the core's at 2.0 V (row ``model_fs``, 1 %).
 
-.. list-table:: Model parameters and agreement, from ``signoff sim signoff/penrill.toml model --corner C`` (extracted array, other blocks schematic)
+.. list-table:: Model parameters and agreement, from ``signoff sim signoff/penrill.toml model --corner C --samples 0`` on commit 097ec07 (extracted array, other blocks schematic)
    :header-rows: 1
    :widths: 40 15 15 15 15
 
@@ -186,58 +186,58 @@ Its parameters come from block simulations that the ``model`` bench makes at eac
      - 63.981
      - 64.036
      - 64.108
-   * - Output resistance at full scale, high range (MOhm)
-     - 0.801
-     - 7.61
-     - 4.19
-     - 0.458
-   * - Output resistance at full scale, low range (MOhm)
-     - 2.84
-     - 24.7
-     - 26.1
-     - 1.99
+   * - Output resistance, chord from 1.1 to 3.0 V, high range (MOhm)
+     - 0.583
+     - 1.256
+     - 1.333
+     - 0.298
+   * - Output resistance, chord from 1.1 to 3.0 V, low range (MOhm)
+     - 1.891
+     - 3.969
+     - 4.661
+     - 1.166
    * - Gate pole, settle switch closed (kHz)
-     - 563
-     - 550
-     - 456
-     - 566
+     - 362
+     - 351
+     - 291
+     - 367
    * - Gate pole, filter open (Hz)
-     - 2881
-     - 2448
-     - 2410
-     - 3431
+     - 1231
+     - 1038
+     - 1021
+     - 1479
    * - Leakage offset once the switch opens, high range (%)
-     - -0.051
+     - -0.074
+     - -0.042
+     - -0.022
+     - -0.152
+   * - Leakage offset once the switch opens, low range (%)
      - -0.030
      - -0.016
-     - -0.102
-   * - Leakage offset once the switch opens, low range (%)
-     - -0.022
-     - -0.013
      - -0.007
-     - -0.034
+     - -0.050
    * - High-range full scale, transistors (mA)
-     - 7.9137
-     - 7.9068
-     - 7.8979
-     - 7.9166
+     - 7.9142
+     - 7.9059
+     - 7.8973
+     - 7.9133
    * - High-range full scale, model (mA)
-     - 7.9224
-     - 7.9222
-     - 7.9211
-     - 7.9232
+     - 7.9206
+     - 7.9212
+     - 7.9206
+     - 7.9192
    * - Difference (%), row ``model_fs``
-     - 0.110
+     - 0.080
      - 0.195
-     - 0.294
-     - 0.083
+     - 0.295
+     - 0.076
    * - Low-range difference (%), printed only
-     - 0.003
-     - 0.097
-     - 0.065
-     - 0.021
+     - 0.036
+     - 0.094
+     - 0.064
+     - 0.033
 
-The model reads high, by 0.08 to 0.29 %, because the array block holds every unit drain at 0.7 V, where the whole core leaves them at 0.505 V (ss_cold) to 0.643 V (ff_hot) at high-range full scale (operating point of ``signoff sim signoff/penrill.toml fs --corner C --at high_range=1``), and because the steering switches and the cascode are not in the block. The difference is largest at ss_hot, where the drains sit lowest against the finger's knee. The planted fault ``steer_unit_to_dump`` moves one unit's output switch to the dump node: the transistors then lose one LSB and the model does not, so ``model_fs`` reads 3.9 % at ss_hot (``signoff sim`` on a patched copy).
+The model reads high, by 0.08 to 0.30 %, because the array block holds every unit drain at 0.7 V, where the whole core leaves them at 0.508 V (ss_hot) to 0.651 V (ff_hot) at high-range full scale (operating point of ``signoff sim signoff/penrill.toml fs --corner C --at high_range=1``), and because the steering switches and the cascode are not in the block. The difference is largest at ss_hot, where the drains sit lowest against the finger's knee. The planted fault ``steer_unit_to_dump`` moves one unit's output switch to the dump node: the transistors then lose one LSB and the model does not, so ``model_fs`` reads 3.9 % at ss_hot (``signoff sim`` on a patched copy).
 
 Under mismatch the array block and the core are separate netlists that draw separate samples, so the model follows the corner and not one sample: with two samples at tt the difference reached 1.7 %. The row is judged without mismatch, as the specification asks.
 
