@@ -113,7 +113,7 @@ Three attempts followed, each recorded with its run.
 2. With ``vdump`` at ``vc`` both switches may conduct together, so the falling gate now waits longer: the wait device is a weak 0.3/1.5 um thick-oxide nMOS and the rise a 0.3/1.5 um pMOS. The scratch deck then read at most 0.66 LSB at tt but 1.79 LSB at ff_hot. There both switches conduct in triode at the top of the handover, and the unit current splits between ``vc`` and ``vdump`` by their voltages: ``vdump`` sat 11 to 34 mV under ``vc`` at 15 to 16, since the dump cascode has 0.5 V across it where the output cascode has 1.2 V.
 3. The dump cascode's replica is now 5 um wide against the output's 8 um, which puts ``vdump`` 3 mV above ``vc`` at code 15 and 9 mV above at code 16 (tt), where it sat 21 and 15 mV under. The scratch deck read at most 0.83 LSB at every corner in both ranges at 15 to 16. ``enable_low`` on the extracted array then gave 0.65 LSB at tt, 0.41 at ss_cold, 0.31 at ss_hot and 2.10 at ff_hot (``signoff sim signoff/penrill.toml enable_low --corner tt,ss_cold,ss_hot,ff_hot``), and ``enable`` kept its row ``glitch`` at 0.25 to 1.46 LSB (same command for ``enable``).
 
-At ff_hot the worst carries are now those away from mid-scale: +1.74 LSB at 3 to 4, +1.86 at 7 to 8, -2.03 at 23 to 24 and -2.10 at 27 to 28, and the scratch deck gives the same figures. The split is still the cause: the cascodes run in weak inversion in the low range, so ``vc`` and ``vdump`` follow the logarithm of their own currents, and at ff_hot they differ by 108 mV at code 27 (27 units to ``vc``, 4 to ``vdump``) and by -80 mV at code 4 (operating points in the same scratch folder), which no fixed offset cancels. A fix needs switches that stay saturated while both conduct, which a crossing near ``vc`` plus the switch threshold gives (near 1.1 V at ff_hot, but above 1.15 V at tt so that the unit drains do not fall), or a ``vdump`` servoed to ``vc``, which is a feedback amplifier with a stability row of its own. Neither is built. The pMOS level of the entry 'Output node outside its window' later brought the figure to 2.046 LSB (``signoff sim signoff/penrill.toml enable_low --corner ff_hot``, with the old filter), and with the 162 pF filter the CI run of commit 68c67fd reads 2.05 LSB. The row stays listed with that figure. Steps down in the low range, which ``enable_low`` does not take, reached 2.19 to 2.28 LSB at 8 to 7 in the scratch deck at ff_hot with the pMOS level.
+At ff_hot the worst carries are now those away from mid-scale: +1.74 LSB at 3 to 4, +1.86 at 7 to 8, -2.03 at 23 to 24 and -2.10 at 27 to 28, and the scratch deck gives the same figures. The split is still the cause: the cascodes run in weak inversion in the low range, so ``vc`` and ``vdump`` follow the logarithm of their own currents, and at ff_hot they differ by 108 mV at code 27 (27 units to ``vc``, 4 to ``vdump``) and by -80 mV at code 4 (operating points in the same scratch folder), which no fixed offset cancels. A fix needs switches that stay saturated while both conduct, which a crossing near ``vc`` plus the switch threshold gives (near 1.1 V at ff_hot, but above 1.15 V at tt so that the unit drains do not fall), or a ``vdump`` servoed to ``vc``, which is a feedback amplifier with a stability row of its own. Neither is built. The pMOS level of the entry 'Output node outside its window' later brought the figure to 2.046 LSB (``signoff sim signoff/penrill.toml enable_low --corner ff_hot``, with the old filter), and with the 162 pF filter the CI run of commit 68c67fd reads 2.05 LSB. The row stays listed with that figure. Steps down in the low range, which ``enable_low`` does not take, reached 2.19 to 2.28 LSB at 8 to 7 in the scratch deck at ff_hot over the level variants tried. No row judges them yet.
 
 Crossings on the present circuit
 --------------------------------
