@@ -137,28 +137,28 @@ RUN_SENTENCE
 
 One row is not met: the low-range carry glitch reaches 2.05 LSB at ff_hot against 2 LSB, after three recorded attempts and the level change after them (design notes, 'Carry glitches in the low range' and 'Output node outside its window').
 
-At the five crossings of the ranges outside the four corners, ``fs`` gives ``vc`` at full scale of 0.722 V or more and compliance of 0.080 % or less, and ``noise`` gives at most 34.8 pA/rtHz at 1 MHz and 931 pA/rtHz at 10 kHz (design notes, 'Crossings on the present circuit'). The 30-sample DNL at every corner was last run on an earlier circuit, at most 0.082 LSB.
+At the five crossings of the ranges outside the four corners, ``fs`` gives ``vc`` at full scale of 0.722 V or more and compliance of 0.080 % or less, and ``noise`` gives at most 34.8 pA/rtHz at 1 MHz and 931 pA/rtHz at 10 kHz (design notes, 'Crossings on the present circuit'). The 30-sample DNL at every corner was last run on an earlier circuit (commit 4b804f9), at most 0.082 LSB.
 
 Plots
 -----
 
-The plots are drawn by ``scripts/plots.py`` (``make plots``) from the tables that the benches write. Every run behind them simulates the unit array from its extraction with capacitance and every other block from its schematic.
+The plots are drawn by ``scripts/plots.py`` from the tables that the benches write (``make plots`` runs the benches and the script). These were drawn from the run folders of the CI run of commit 68c67fd (``signoff run signoff/penrill.toml``), except the nominal DNL, which comes from ``signoff sim signoff/penrill.toml dnl --corner tt --at high_range=0,1 --samples 0`` on the same circuit. Every run behind them simulates the unit array from its extraction with capacitance and every other block from its schematic.
 
 .. figure:: penrill_enable.png
 
-   Enable at tt, high range: ramp to code 31, ramp down to code 7 from 8.9 us, and disable (``signoff sim signoff/penrill.toml enable --corner tt``). The right panel shows the last steps and the settling against the settled code-31 current of the static copy.
+   Enable at tt, high range: ramp to code 31, ramp down to code 7 from 8.9 us, and disable (``enable`` bench). The right panel shows the last steps and the settling against the settled code-31 current of the static copy.
 
 .. figure:: penrill_compliance.png
 
-   Full-scale current against the pin voltage in both ranges at the four corners, as the change from the current at 2.0 V (``signoff sim signoff/penrill.toml fs --corner C --at high_range=0,1 --samples 0``).
+   Full-scale current against the pin voltage in both ranges at the four corners, as the change from the current at 2.0 V (``fs`` bench).
 
 .. figure:: penrill_noise.png
 
-   Output current noise at high-range full scale at the four corners, with the bench reference's noise included (``signoff sim signoff/penrill.toml noise --corner C --samples 0``).
+   Output current noise at high-range full scale at the four corners, with the bench reference's noise included (``noise`` bench).
 
 .. figure:: penrill_dnl.png
 
-   DNL of every code step at tt over 30 fixed-seed mismatch samples in each range, with the nominal run (``signoff sim signoff/penrill.toml dnl --corner tt --samples 30 --at high_range=R``, and ``--samples 0`` for the nominal).
+   DNL of every code step at tt over 30 fixed-seed mismatch samples in each range, with the nominal run (``dnl`` bench).
 
 Model
 -----

@@ -129,7 +129,7 @@ def enable_data(runs):
     folder = run_folder(runs, "enable", "tt")
     wave = measure.read_table(folder / "enable_wave.txt")
     times, amps = measure.column(wave, "time"), measure.column(wave, "ipin")
-    static = measure.column(wave, "istatic")
+    final = measure.static_current(folder / "enable_static.txt")
     bits = [measure.column(wave, f"v(xdut.on{bit})") for bit in range(5)]
     held = measure.plateaus(times, bits, corner_vdd(folder) / 2)
     codes = [code for code, _, _ in held]
@@ -138,7 +138,7 @@ def enable_data(runs):
     ramp = held[:codes.index(31) + 1]
     if [code for code, _, _ in ramp] != list(range(32)):
         raise MeasureError(f"{folder}: the ramp up did not step through every code from 0 to 31")
-    return {"folder": folder, "times": times, "amps": amps, "final": sum(static) / len(static), "ramp": ramp}
+    return {"folder": folder, "times": times, "amps": amps, "final": final, "ramp": ramp}
 
 
 def fs_data(runs_by_corner):
