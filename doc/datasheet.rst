@@ -131,7 +131,7 @@ Characteristics
 
 The table gives every row of the specification and of the project over the four sign-off corners: tt (1.2 V, 27 C, vddio 3.3 V), ss_cold (ss, 1.08 V, -20 C, worst-case passives, vddio 3.0 V), ss_hot (ss, 1.08 V, 85 C, worst-case passives, vddio 3.0 V) and ff_hot (ff, 1.32 V, 85 C, best-case passives, vddio 3.6 V). Min and Max are the least and greatest values over the corners, the ranges and the mismatch samples that the row names, and Typ is the value at tt where the row has one value there. The column From names what was simulated: "extracted array" means the whole circuit with the unit array from its extraction with capacitance and every other block from its schematic; "extracted array (rc)" is the array alone with wire resistance; "schematic" is the unit bench's single fingers.
 
-RUN_SENTENCE
+The figures come from the CI run of commit 68c67fd on 2026-12-26 (``signoff run`` on ``signoff/penrill.toml`` and ``signoff/penrill_array.toml``, ended SIGNOFF OPEN and SIGNOFF PASS), typed into the table below by ``scripts/datasheet_table.py`` from signoff's ``values.csv``.
 
 .. include:: datasheet_table.rst
 
