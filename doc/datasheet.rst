@@ -246,7 +246,7 @@ Records from the model
 
 Two records are too long for CI and are made from the model with its parameters at each corner.
 
-``make linearity`` runs the ``model`` bench with 30 fixed-seed mismatch samples at each corner, so that the bit-group currents carry the array's mismatch, and steps the model through every code in both ranges with the pin at 2.0 V. DNL and INL are taken against the line through codes 0 and 31. The last run (2026-12-26, on the circuit of this datasheet) gave:
+``make linearity`` runs the ``model`` bench with 30 fixed-seed mismatch samples at each corner, so that the bit-group currents carry the array's mismatch, and steps the model through every code in both ranges with the pin at 2.0 V. DNL and INL are taken against the line through codes 0 and 31. The last run (2026-12-26, on commit 5cda804, before the filter and level changes of the design notes) gave the figures below. The bit-group currents come from the array block with the settle switch closed, which neither change touches, but the record has not been rerun on the final circuit.
 
 .. list-table::
    :header-rows: 1
@@ -280,7 +280,7 @@ Two records are too long for CI and are made from the model with its parameters 
 
 Every sample meets the 0.5 LSB DNL limit. Sample 12 at ss_hot gave no parameters and is recorded as a failure of the run: the core's operating point in the low range needed ngspice's transient fallback there, which the bench refuses. The transistors' own DNL at tt (``dnl`` row, table above) reaches 0.079 LSB in the low range, against 0.053 LSB from the model. The two draw their samples on different netlists, and the model's groups leave out the steering cells, so only the size of the figures can be compared.
 
-``make spectrum`` records the pin current of the model over the first 20 us after ``en``, through the ramp to code 31, and the level of its tones at the 5 MHz step rate and its harmonics, relative to the settled current: -46.3 dBc at 5 MHz, -50.0 dBc at 10 MHz, -59.0 dBc at 15 MHz and -66.0 dBc at 20 MHz, the same at every corner, because the model's steps are ideal and the corner only scales the LSB.
+``make spectrum``, run on the same commit, records the pin current of the model over the first 20 us after ``en``, through the ramp to code 31, and the level of its tones at the 5 MHz step rate and its harmonics, relative to the settled current: -46.3 dBc at 5 MHz, -50.0 dBc at 10 MHz, -59.0 dBc at 15 MHz and -66.0 dBc at 20 MHz, the same at every corner, because the model's steps are ideal and the corner only scales the LSB.
 
 Layout
 ------
