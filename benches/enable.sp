@@ -43,7 +43,7 @@ rcode4 codehigh code4 50
 * settled code 31
 * A second core held at code 31 with the settle switch open is solved by an operating point,
 * so its pin current is the value that the sink under test only reaches after the filter's
-* tail of about 100 us. Kept out of the transient, it no longer doubles the run time.
+* tail of 100 to 160 us. Kept out of the transient, it no longer doubles the run time.
 vdd_static vdd_static 0 {vdd}
 vddio_static vddio_static 0 {vddio}
 vlaser_static laser_static 0 {vddio}

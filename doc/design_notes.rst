@@ -141,6 +141,11 @@ Drawing the array
 
 Four failures were met while the array was drawn, each in ``signoff extract signoff/penrill_array.toml`` or ``signoff run signoff/penrill_array.toml``. In the first two-finger test every port came out shorted, because Magic's ``getcell`` places a cell by its bounding box and not its origin, so every finger sat 2.1 um too high; the script now places each finger with ``getcell finger child 0 0``. DRC then failed on Slt.c.TM1, a TopMetal1 plane wider than 30 um without a slit, so the vss plane is opened between rows. The array's own row at first failed with 'penrill_asc has no layout yet', because the ratio deck's reference pair used the ``penrill_asc`` subcircuit; the pair is now typed from kit devices of the same sizes. Last, the dummies' inner nodes floated, which made the extracted high-range DNL run take 36.3 s of ngspice time against 26.3 s with every dummy terminal on vss (the same deck run by hand at tt), so every dummy terminal is now tied to vss. The extraction with wire resistance gives a diode-to-unit vss difference of 3.7 uV at tt against the 0.5 mV budget.
 
+Output resistance in the model bench
+------------------------------------
+
+The ``model`` bench first took the output resistance from the pin swept over 1.9 to 2.1 V. In ``make linearity`` on commit 5cda804, sample 12 at ss_hot gave a current that fell as the pin rose in the low range: the sweep's first point had needed source stepping and sat 0.2 % off the solution that the next points continued to (1.976 mA at 1.9 V against 1.972 mA at 2.0 and 2.1 V). The sweep then started at 1.8 V and the two 0.1 V halves had to agree within a factor of 3. In the first whole CI run of the final circuit (commit 6059281) that check stopped the bench at ss_cold, with slopes of 14 and 60 nA/V: with the pMOS level the output resistance there is tens of megaohms near 2.0 V, and a change of a few nanoamperes out of 7.9 mA lies under the solver's tolerance. That also made the planted fault ``steer_unit_to_dump`` fail without its patch. The bench now sweeps from 1.0 V, only to start the continuation, and takes the chord of the full-scale current from 1.1 to 3.0 V, the span of the compliance row, which the model's linear term stands for (``signoff sim signoff/penrill.toml model --corner C --samples 0`` at the four corners, then the CI run of 68c67fd). With the sweep from 1.8 V, sample 12 at ss_hot needed ngspice's transient fallback at its first point, which the bench refuses, so the linearity record lists it as a failure. The record has not been rerun with the sweep from 1.0 V.
+
 One-step code change with the settle switch open
 ------------------------------------------------
 

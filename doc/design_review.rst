@@ -109,7 +109,7 @@ The netlists and waveforms of the first circuit were read on the schematic with 
    * - At every major carry the pin current dipped 6.1 to 6.9 LSB and peaked 3.5 to 5.2 LSB for about 2 ns, because bit 4's wide gate rose after bits 0 to 3 fell, and a pair with both switches on split its current between ``vc`` and vdd.
      - serious
      - Bit n is 2^n copies of one unit steering cell with its own make-before-break driver, so every gate sees the same load and edge.
-     - The project's row ``glitch`` in ``enable`` (ramping up and down), 2 LSB, met. In the low range the dump switches now drain into ``vdump``, held by a copy of the output cascode, and each falling gate waits for the rising one; the row ``low_glitch`` in ``enable_low`` is met at tt, ss_cold and ss_hot but missed at ff_hot (2.10 LSB after three recorded attempts) and is listed in ``signoff/pending``.
+     - The project's row ``glitch`` in ``enable`` (ramping up and down), 2 LSB, met. In the low range the dump switches now drain into ``vdump``, held by a copy of the output cascode, and each falling gate waits for the rising one; the row ``low_glitch`` in ``enable_low`` is met at tt, ss_cold and ss_hot but missed at ff_hot (2.05 LSB in the CI run of 68c67fd, after three recorded attempts and the pMOS level) and is listed in ``signoff/pending``.
    * - At ss, 85 C and vdd 1.08 V the unit drains sat 20 mV under the finger's knee.
      - serious
      - Unit steering cells with a lower gate-source voltage at the bit current, and ``vc`` held at 0.70 V or more by a thin-oxide level in the cascode's replica.

@@ -26,8 +26,9 @@ xlevel0 level0 level0 vcrep vcrep sg13_lv_pmos w=7.6u l=3u
 xlevel1 level1 level1 vcrep vcrep sg13_lv_pmos w=7.6u l=3u
 xlevel2 level2 level2 vcrep vcrep sg13_lv_pmos w=7.6u l=3u
 xlevel3 level3 level3 vcrep vcrep sg13_lv_pmos w=7.6u l=3u
-* switches drop about 3 mV at 16 uA. The shunts short the diodes that are switched out, because
-* a floating diode node stalled every dc point at ss_cold in gmin stepping.
+* switches drop about 3 mV at 16 uA. The shunts, small since they carry no current, short the
+* diodes that are switched out, because a floating diode node stalled every dc point at ss_cold
+* in gmin stepping.
 xkeep0 level0 vdd vss vss sg13_lv_nmos w=4u l=0.13u
 xselect1 level1 low_range_n vss vss sg13_lv_nmos w=4u l=0.13u
 xshunt1 level1 low_range_n vcrep vcrep sg13_lv_pmos w=1u l=0.13u
@@ -44,7 +45,7 @@ xoff vcas cas_off vss vss sg13_hv_nmos w=4u l=0.45u
 * The dumped current flows to vdd through a copy of the output device on a copy of its bias,
 * so vdump sits where vc sits at the same current, and the two meet at the major carry. It
 * stays on while the sink is disabled or at code 0, so the array keeps its operating point,
-* and its drain at vdd leaves it 0.25 V at ss_hot with every unit dumped in the high range (the
+* and its drain at vdd leaves it 0.24 V at ss_hot with every unit dumped in the high range (the
 * one operating point checked), against about 0.12 V of overdrive at full scale.
 xdump vdd vcasd vdump vss sg13_hv_nmos w=992u l=0.45u ng=124
 xmirror_dump vcasd mirror vddio vddio sg13_hv_pmos w=20u l=1u ng=2
