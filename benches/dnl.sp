@@ -6,7 +6,9 @@ dnl: current of every bit group into vc at code 31, and full scale, with the pin
 vdd vdd 0 {vdd}
 vddio vddio 0 {vddio}
 xref vddio ref reference
-xdut vdd 0 vddio ref pin on0 on1 on2 on3 on4 cas_en low_range settle penrill_core
+xdut vdd 0 vddio ref pin on0 on1 on2 on3 on4 cas_en low_range settle idle penrill_core
+* enabled
+ridle 0 idle 50
 vpin pin 0 2.0
 
 * logic levels through 50 ohm

@@ -48,7 +48,7 @@ vddio_static vddio_static 0 {vddio}
 vlaser_static laser_static 0 {vddio}
 xref_static vddio_static ref_static reference
 xstatic vdd_static 0 vddio_static ref_static pin_static on_static on_static on_static on_static on_static
-+ on_static range_static settle_static penrill_core
++ on_static range_static settle_static idle_static penrill_core
 xload_static laser_static cathode_static vcsel
 vsense_static cathode_static pin_static 0
 von_static onsource 0 {vdd}
@@ -56,6 +56,7 @@ ron_static onsource on_static 50
 vrange_static rangeset 0 {static_low*vdd}
 rrange_static rangeset range_static 50
 rsettle_static 0 settle_static 50
+ridle_static 0 idle_static 50
 .endif
 
 * Each clock edge cost about 55 time points at the project's reltol of 1e-4, set by the sequencer's

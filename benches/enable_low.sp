@@ -42,12 +42,13 @@ vddio_static vddio_static 0 {vddio}
 vlaser_static laser_static 0 {vddio}
 xref_static vddio_static ref_static reference
 xstatic vdd_static 0 vddio_static ref_static pin_static on_static on_static on_static on_static on_static
-+ on_static on_static settle_static penrill_core
++ on_static on_static settle_static idle_static penrill_core
 xload_static laser_static cathode_static vcsel
 vsense_static cathode_static pin_static 0
 von_static onsource 0 {vdd}
 ron_static onsource on_static 50
 rsettle_static 0 settle_static 50
+ridle_static 0 idle_static 50
 .endif
 
 .control

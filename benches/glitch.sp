@@ -9,7 +9,9 @@ vdd vdd 0 {vdd}
 vddio vddio 0 {vddio}
 vlaser laser 0 {vddio}
 xref vddio ref reference
-xdut vdd 0 vddio ref pin on0 on1 on2 on3 on4 cas_en low_range settle penrill_core
+xdut vdd 0 vddio ref pin on0 on1 on2 on3 on4 cas_en low_range settle idle penrill_core
+* enabled
+ridle 0 idle 50
 xload laser cathode vcsel
 vpinsense cathode pin 0
 

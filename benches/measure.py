@@ -589,7 +589,7 @@ def gate_and_drain_voltages(devices, vectors):
     return largest
 
 
-STRESS_CASES = ("code0", "code1_high", "code1_low", "code31_high", "code31_low", "unpowered")
+STRESS_CASES = ("code0", "code0_enabled", "code1_high", "code1_low", "code31_high", "code31_low", "unpowered")
 
 
 def stress_figures(folder):

@@ -5,7 +5,9 @@ noise: output current noise at high-range full scale
 vdd vdd 0 {vdd}
 vddio vddio 0 {vddio}
 xref vddio ref reference
-xdut vdd 0 vddio ref pin on0 on1 on2 on3 on4 cas_en low_range settle penrill_core
+xdut vdd 0 vddio ref pin on0 on1 on2 on3 on4 cas_en low_range settle idle penrill_core
+* enabled
+ridle 0 idle 50
 
 * pin held at 2.0 V, its current read out as a voltage
 vpin pinsource 0 2.0 ac 1

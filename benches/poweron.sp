@@ -21,11 +21,11 @@ iref vddio ref pwl(0 0 {ref_start} 0 {ref_start+ramp} 64u)
 rref vddio ref 100meg
 cref vddio ref 1p
 
-xdut vdd 0 vddio ref pin on0 on1 on2 on3 on4 cas_en low_range settle penrill_core
+xdut vdd 0 vddio ref pin on0 on1 on2 on3 on4 cas_en low_range settle idle penrill_core
 xload vddio cathode vcsel
 vpinsense cathode pin 0
 
-* a sequencer held in reset: code and cas_en low, low_range and settle high
+* a sequencer held in reset: code and cas_en low, low_range, settle and idle high
 * with vdd, each through 50 ohm
 rlow0 on0 0 50
 rlow1 on1 0 50
@@ -35,6 +35,7 @@ rlow4 on4 0 50
 rlowcas cas_en 0 50
 rhighrange vdd low_range 50
 rhighsettle vdd settle 50
+rhighidle vdd idle 50
 
 .control
 set wr_singlescale

@@ -7,7 +7,9 @@ shift_timing: cascode enable through the level shifter, vcas release and pull-do
 vdd vdd 0 {vdd}
 vddio vddio 0 {io}
 xref vddio ref reference
-xdut vdd 0 vddio ref pin on0 on1 on2 on3 on4 cas_en low_range settle penrill_core
+xdut vdd 0 vddio ref pin on0 on1 on2 on3 on4 cas_en low_range settle idle penrill_core
+* enabled
+ridle 0 idle 50
 xload vddio cathode vcsel
 vpinsense cathode pin 0
 

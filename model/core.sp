@@ -4,7 +4,9 @@ model: full-scale current and output resistance of the sink at code 31
 vdd vdd 0 {vdd}
 vddio vddio 0 {vddio}
 xref vddio ref reference
-xdut vdd 0 vddio ref pin on0 on1 on2 on3 on4 cas_en low_range settle penrill_core
+xdut vdd 0 vddio ref pin on0 on1 on2 on3 on4 cas_en low_range settle idle penrill_core
+* enabled
+ridle 0 idle 50
 vpin pin 0 2.0
 
 * logic levels through 50 ohm

@@ -49,6 +49,7 @@ module penrill_model #(
   logic       cas_en;
   logic       low_range;
   logic       settle;
+  logic       idle;
 
   penrill_seq sequencer (
     .clk       (clk),
@@ -60,6 +61,7 @@ module penrill_model #(
     .cas_en    (cas_en),
     .low_range (low_range),
     .settle    (settle),
+    .idle      (idle),
     .ready     (ready)
   );
 

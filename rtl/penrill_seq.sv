@@ -10,6 +10,7 @@ module penrill_seq (
     output logic       cas_en,
     output logic       low_range,
     output logic       settle,
+    output logic       idle,
     output logic       ready
 );
 
@@ -26,15 +27,18 @@ module penrill_seq (
   logic [1:0] start;
   logic       running;
 
+  // idle falls with enable_seen, so the units are back on the dump two cycles before the first step
   always_ff @(posedge clk or negedge clear_n) begin
     if (!clear_n) begin
       enable_stage <= 1'b0;
       enable_seen  <= 1'b0;
       start        <= 2'b00;
+      idle         <= 1'b1;
     end else begin
       enable_stage <= 1'b1;
       enable_seen  <= enable_stage;
       start        <= {start[0], enable_seen};
+      idle         <= ~enable_stage;
     end
   end
 

@@ -1,5 +1,5 @@
 * output cascode with its replica bias, and the dump cascode with its own
-.subckt penrill_cascode vc vdump pin ga cas_en cas_off vdd_absent low_range vdd vddio vss
+.subckt penrill_cascode vc vdump pin ga cas_en cas_off vdd_absent low_range idle vdd vddio vss
 
 * output device, 124 fingers of 8 um, about 0.12 V overdrive at 7.94 mA
 xcas pin vcas vc vss sg13_hv_nmos w=992u l=0.45u ng=124
@@ -7,7 +7,12 @@ xcas pin vcas vc vss sg13_hv_nmos w=992u l=0.45u ng=124
 * replica current
 * a lone thick-oxide copy of the finger's threshold device, so its drain may sit near vddio.
 * It runs a few percent above one finger's current, which moves vcas by millivolts only.
-xfinger mirror ga vss vss sg13_hv_nmos w=30u l=1.6u ng=2
+xfinger mirror ga finger vss sg13_hv_nmos w=30u l=1.6u ng=2
+* Both copies stop while the sink is idle, and with vdd absent, through this switch in the
+* finger's source. At 20/0.13 it drops about 3 mV at the high range's 66 uA, which moves the
+* copy's current by about 2 %.
+xrun run idle vdd vss sg13g2_inv_1
+xstop finger run vss vss sg13_lv_nmos w=20u l=0.13u ng=2
 xmirror_in mirror mirror vddio vddio sg13_hv_pmos w=20u l=1u ng=2
 xmirror_out vcas mirror vddio vddio sg13_hv_pmos w=20u l=1u ng=2
 
@@ -78,10 +83,14 @@ xshuntd3 leveld3 low_range_n vcrepd vcrepd sg13_lv_pmos w=1u l=0.13u
 * With vdd absent the level switches are off, and this sinks the copy's current so that vcasd
 * stays low and no gate-source voltage above the kit's rating appears on the dump cascode.
 xabsent vcasd vdd_absent vss vss sg13_hv_nmos w=4u l=0.45u
+* With the copies stopped vcasd floated near 0.5 V, where the dump cascode leaked 7.6 uA from
+* vdd into the off dump switches at ff_hot, so it is held low while idle.
+xidle_dump vcasd idle vss vss sg13_hv_nmos w=4u l=0.45u
 
 * wire loads
 xc_vcas vcas vss cparasitic c=60f
 xc_vcasd vcasd vss cparasitic c=60f
 xc_mirror mirror vss cparasitic c=20f
 xc_select low_range_n vss cparasitic c=5f
+xc_run run vss cparasitic c=5f
 .ends penrill_cascode

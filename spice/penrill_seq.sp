@@ -1,5 +1,5 @@
 * soft-start sequencer, gate netlist co-simulated through d_cosim
-.subckt penrill_seq clk rst_n en high_range code0 code1 code2 code3 code4 on0 on1 on2 on3 on4 cas_en low_range settle ready vdd vss
+.subckt penrill_seq clk rst_n en high_range code0 code1 code2 code3 code4 on0 on1 on2 on3 on4 cas_en low_range settle idle ready vdd vss
 
 * input buffers
 * smallest kit buffer, so every pin loads its source with a real gate
@@ -24,20 +24,21 @@ abridge_in [clk_buf rst_n_buf en_buf high_range_buf code4_buf code3_buf code2_bu
 * icarus takes the inputs, then the outputs, in declaration order with vectors msb first
 * d_cosim keeps its 1 ns default output delay as the flip-flops' clock-to-output time
 acosim [clk_dig rst_n_dig en_dig high_range_dig code4_dig code3_dig code2_dig code1_dig code0_dig]
-+ [on4_dig on3_dig on2_dig on1_dig on0_dig cas_en_dig low_range_dig settle_dig ready_dig] seq_model
++ [on4_dig on3_dig on2_dig on1_dig on0_dig cas_en_dig low_range_dig settle_dig idle_dig ready_dig] seq_model
 .model seq_model d_cosim simulation="ivlng" sim_args=["$ROOT/build/seq/penrill_seq.vvp"]
 
 * digital to analog
 * out_high stays at 1.2 V because it only drives buffer gates. At vdd 1.32 V the input pMOS is
 * left 0.12 V of gate drive, below its threshold, and at 1.08 V the gate sees 0.12 V above vdd
-abridge_out [on4_dig on3_dig on2_dig on1_dig on0_dig cas_en_dig low_range_dig settle_dig ready_dig]
-+ [on4_gate on3_gate on2_gate on1_gate on0_gate cas_en_gate low_range_gate settle_gate ready_gate] seq_dac
+abridge_out [on4_dig on3_dig on2_dig on1_dig on0_dig cas_en_dig low_range_dig settle_dig idle_dig ready_dig]
++ [on4_gate on3_gate on2_gate on1_gate on0_gate cas_en_gate low_range_gate settle_gate idle_gate ready_gate] seq_dac
 .model seq_dac dac_bridge out_low=0 out_high=1.2 out_undef=0.6 t_rise=100p t_fall=100p
 
 * output buffers
 * kit buffers on vdd, so the analog blocks see a real driver on the real supply. Each bit
 * line feeds 2^n steering cells of about 5 fF behind its 30 fF route, so the two widest
-* bits get a stronger buffer and every line sees about the same load for its drive.
+* bits get a stronger buffer and every line sees about the same load for its drive. idle
+* drives three small gates in each of the 31 cells, about 0.2 pF.
 xout_on0 on0 on0_gate vdd vss sg13g2_buf_1
 xout_on1 on1 on1_gate vdd vss sg13g2_buf_1
 xout_on2 on2 on2_gate vdd vss sg13g2_buf_1
@@ -46,6 +47,7 @@ xout_on4 on4 on4_gate vdd vss sg13g2_buf_4
 xout_cas_en cas_en cas_en_gate vdd vss sg13g2_buf_1
 xout_low_range low_range low_range_gate vdd vss sg13g2_buf_1
 xout_settle settle settle_gate vdd vss sg13g2_buf_1
+xout_idle idle idle_gate vdd vss sg13g2_buf_4
 xout_ready ready ready_gate vdd vss sg13g2_buf_1
 
 * output routes
@@ -58,5 +60,6 @@ xwire_on4 on4 vss cparasitic c=30f
 xwire_cas_en cas_en vss cparasitic c=30f
 xwire_low_range low_range vss cparasitic c=30f
 xwire_settle settle vss cparasitic c=30f
+xwire_idle idle vss cparasitic c=30f
 xwire_ready ready vss cparasitic c=30f
 .ends penrill_seq

@@ -1,49 +1,49 @@
 * current steering: bit n is 2^n copies of one unit cell, each with its own driver
-.subckt penrill_steer d0 d1 d2 d3 d4 vc vdump on0 on1 on2 on3 on4 vdd vss
+.subckt penrill_steer d0 d1 d2 d3 d4 vc vdump on0 on1 on2 on3 on4 idle vdd vss
 
 * bit 0
-xu0_0 d0 vc vdump on0 vdd vss penrill_steer_unit
+xu0_0 d0 vc vdump on0 idle vdd vss penrill_steer_unit
 
 * bit 1
-xu1_0 d1 vc vdump on1 vdd vss penrill_steer_unit
-xu1_1 d1 vc vdump on1 vdd vss penrill_steer_unit
+xu1_0 d1 vc vdump on1 idle vdd vss penrill_steer_unit
+xu1_1 d1 vc vdump on1 idle vdd vss penrill_steer_unit
 
 * bit 2
-xu2_0 d2 vc vdump on2 vdd vss penrill_steer_unit
-xu2_1 d2 vc vdump on2 vdd vss penrill_steer_unit
-xu2_2 d2 vc vdump on2 vdd vss penrill_steer_unit
-xu2_3 d2 vc vdump on2 vdd vss penrill_steer_unit
+xu2_0 d2 vc vdump on2 idle vdd vss penrill_steer_unit
+xu2_1 d2 vc vdump on2 idle vdd vss penrill_steer_unit
+xu2_2 d2 vc vdump on2 idle vdd vss penrill_steer_unit
+xu2_3 d2 vc vdump on2 idle vdd vss penrill_steer_unit
 
 * bit 3
-xu3_0 d3 vc vdump on3 vdd vss penrill_steer_unit
-xu3_1 d3 vc vdump on3 vdd vss penrill_steer_unit
-xu3_2 d3 vc vdump on3 vdd vss penrill_steer_unit
-xu3_3 d3 vc vdump on3 vdd vss penrill_steer_unit
-xu3_4 d3 vc vdump on3 vdd vss penrill_steer_unit
-xu3_5 d3 vc vdump on3 vdd vss penrill_steer_unit
-xu3_6 d3 vc vdump on3 vdd vss penrill_steer_unit
-xu3_7 d3 vc vdump on3 vdd vss penrill_steer_unit
+xu3_0 d3 vc vdump on3 idle vdd vss penrill_steer_unit
+xu3_1 d3 vc vdump on3 idle vdd vss penrill_steer_unit
+xu3_2 d3 vc vdump on3 idle vdd vss penrill_steer_unit
+xu3_3 d3 vc vdump on3 idle vdd vss penrill_steer_unit
+xu3_4 d3 vc vdump on3 idle vdd vss penrill_steer_unit
+xu3_5 d3 vc vdump on3 idle vdd vss penrill_steer_unit
+xu3_6 d3 vc vdump on3 idle vdd vss penrill_steer_unit
+xu3_7 d3 vc vdump on3 idle vdd vss penrill_steer_unit
 
 * bit 4
-xu4_0 d4 vc vdump on4 vdd vss penrill_steer_unit
-xu4_1 d4 vc vdump on4 vdd vss penrill_steer_unit
-xu4_2 d4 vc vdump on4 vdd vss penrill_steer_unit
-xu4_3 d4 vc vdump on4 vdd vss penrill_steer_unit
-xu4_4 d4 vc vdump on4 vdd vss penrill_steer_unit
-xu4_5 d4 vc vdump on4 vdd vss penrill_steer_unit
-xu4_6 d4 vc vdump on4 vdd vss penrill_steer_unit
-xu4_7 d4 vc vdump on4 vdd vss penrill_steer_unit
-xu4_8 d4 vc vdump on4 vdd vss penrill_steer_unit
-xu4_9 d4 vc vdump on4 vdd vss penrill_steer_unit
-xu4_10 d4 vc vdump on4 vdd vss penrill_steer_unit
-xu4_11 d4 vc vdump on4 vdd vss penrill_steer_unit
-xu4_12 d4 vc vdump on4 vdd vss penrill_steer_unit
-xu4_13 d4 vc vdump on4 vdd vss penrill_steer_unit
-xu4_14 d4 vc vdump on4 vdd vss penrill_steer_unit
-xu4_15 d4 vc vdump on4 vdd vss penrill_steer_unit
+xu4_0 d4 vc vdump on4 idle vdd vss penrill_steer_unit
+xu4_1 d4 vc vdump on4 idle vdd vss penrill_steer_unit
+xu4_2 d4 vc vdump on4 idle vdd vss penrill_steer_unit
+xu4_3 d4 vc vdump on4 idle vdd vss penrill_steer_unit
+xu4_4 d4 vc vdump on4 idle vdd vss penrill_steer_unit
+xu4_5 d4 vc vdump on4 idle vdd vss penrill_steer_unit
+xu4_6 d4 vc vdump on4 idle vdd vss penrill_steer_unit
+xu4_7 d4 vc vdump on4 idle vdd vss penrill_steer_unit
+xu4_8 d4 vc vdump on4 idle vdd vss penrill_steer_unit
+xu4_9 d4 vc vdump on4 idle vdd vss penrill_steer_unit
+xu4_10 d4 vc vdump on4 idle vdd vss penrill_steer_unit
+xu4_11 d4 vc vdump on4 idle vdd vss penrill_steer_unit
+xu4_12 d4 vc vdump on4 idle vdd vss penrill_steer_unit
+xu4_13 d4 vc vdump on4 idle vdd vss penrill_steer_unit
+xu4_14 d4 vc vdump on4 idle vdd vss penrill_steer_unit
+xu4_15 d4 vc vdump on4 idle vdd vss penrill_steer_unit
 .ends penrill_steer
 
-.subckt penrill_steer_unit d vc vdump on vdd vss
+.subckt penrill_steer_unit d vc vdump on idle vdd vss
 
 * phase split
 * the pass gate stands in for the inverter's delay, so both output stages start together
@@ -68,12 +68,21 @@ xpass_p on_d vss on vdd sg13_lv_pmos w=0.5u l=0.13u
 * feedthrough of 16 rising gates stays under 1 LSB of the low range
 * fall: 1/0.13 under a 0.3/1.5 thick-oxide wait device, about 22 ns (90 to 10 %, tt), starting
 * some 20 ns after the bit edge, once the rising gate is near vdd
-xon_rise gate_on on_n vdd vdd sg13_lv_pmos w=0.3u l=1.5u
+xon_rise gate_on on_n rise vdd sg13_lv_pmos w=0.3u l=1.5u
 xon_fall gate_on on_n on_x vss sg13_lv_nmos w=1u l=0.13u
 xon_wait on_x gate_off vss vss sg13_hv_nmos w=0.3u l=1.5u
-xoff_rise gate_off on_d vdd vdd sg13_lv_pmos w=0.3u l=1.5u
+xoff_rise gate_off on_d rise vdd sg13_lv_pmos w=0.3u l=1.5u
 xoff_fall gate_off on_d off_x vss sg13_lv_nmos w=1u l=0.13u
 xoff_wait off_x gate_on vss vss sg13_hv_nmos w=0.3u l=1.5u
+
+* idle
+* While the sink is disabled both gates are pulled low and the rise devices lose their supply,
+* so the unit carries nothing. The pull-downs also stop the output switch within a few ns of
+* en falling, ahead of the make-before-break fall. The header is wide beside the 0.3/1.5 rise
+* devices, so the rise time is theirs.
+xheader rise idle vdd vdd sg13_lv_pmos w=1u l=0.13u
+xidle_on gate_on idle vss vss sg13_lv_nmos w=1u l=0.13u
+xidle_off gate_off idle vss vss sg13_lv_nmos w=1u l=0.13u
 
 * switches
 * 28/1 carries the 256 uA unit with 0.58 V gate-source at ss, 85 C, 1.08 V, with body effect.

@@ -15,11 +15,12 @@ module penrill_power_tb;
   wire        cas_en;
   wire        low_range;
   wire        settle;
+  wire        idle;
   wire        ready;
 
   penrill_seq dut (
     .clk(clk), .rst_n(rst_n), .en(en), .high_range(high_range), .code(code),
-    .on(on), .cas_en(cas_en), .low_range(low_range), .settle(settle), .ready(ready)
+    .on(on), .cas_en(cas_en), .low_range(low_range), .settle(settle), .idle(idle), .ready(ready)
   );
 
   always #(Period / 2.0) clk = ~clk;

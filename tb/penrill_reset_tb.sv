@@ -13,25 +13,26 @@ module penrill_reset_tb;
   wire        cas_en;
   wire        low_range;
   wire        settle;
+  wire        idle;
   wire        ready;
 
   penrill_seq sequencer (
     .clk(clk), .rst_n(rst_n), .en(en), .high_range(high_range), .code(code),
-    .on(on), .cas_en(cas_en), .low_range(low_range), .settle(settle), .ready(ready)
+    .on(on), .cas_en(cas_en), .low_range(low_range), .settle(settle), .idle(idle), .ready(ready)
   );
 
   always #(Period / 2.0) clk = ~clk;
 
-  wire [8:0] outputs = {on, cas_en, low_range, settle, ready};
-  string names[9] = '{"ready", "settle", "low_range", "cas_en", "on[0]", "on[1]", "on[2]", "on[3]", "on[4]"};
+  wire [9:0] outputs = {on, cas_en, low_range, settle, idle, ready};
+  string names[10] = '{"ready", "idle", "settle", "low_range", "cas_en", "on[0]", "on[1]", "on[2]", "on[3]", "on[4]"};
 
   // each output counts once, from the first sample at which it is unknown
-  bit [8:0] unknown = '0;
+  bit [9:0] unknown = '0;
   bit       counting = 1'b0;
   int       unknown_before = 0;
 
   task automatic sample(input string phase);
-    for (int i = 0; i < 9; i++) begin
+    for (int i = 0; i < 10; i++) begin
       if (outputs[i] !== 1'b0 && outputs[i] !== 1'b1) begin
         if (!counting) unknown_before++;
         else if (!unknown[i]) begin
