@@ -3,12 +3,12 @@ PYTHON ?= python3
 PYTHON_EXE ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all build array ramp layout picture seq power flow signoff rules pytest test crossings tail linearity spectrum plots clean
+.PHONY: all build array ramp transition layout picture seq power flow signoff rules pytest test crossings tail linearity spectrum plots clean
 
 all: build
 	signoff sim signoff/penrill.toml enable --corner tt
 
-build: array ramp seq layout power
+build: array ramp transition seq layout power
 
 array:
 	mkdir -p build
@@ -20,6 +20,12 @@ ramp:
 	mkdir -p build
 	$(PYTHON) scripts/gen_ramp.py build/ramp_sources.sp
 	cmp build/ramp_sources.sp benches/ramp_sources.sp
+
+# the transition deck's sources, from the sequencer's RTL in its scenario testbench
+transition:
+	mkdir -p build
+	$(PYTHON) scripts/gen_transition.py build/transition_sources.sp
+	cmp build/transition_sources.sp benches/transition_sources.sp
 
 layout: build/penrill_array.gds
 

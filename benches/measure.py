@@ -449,8 +449,126 @@ def tail_figures(folder):
     return figures
 
 
+CLOCK_PERIOD = 100e-9
+
+
+def rising_edges(times, values, level):
+    """Every time at which the signal rises through level, in order."""
+    return [times[left] + (level - values[left]) * (times[left + 1] - times[left]) / (values[left + 1] - values[left])
+            for left in range(len(times) - 1) if values[left] < level <= values[left + 1]]
+
+
+def ready_error_pct(times, amps, ready, settled, period=CLOCK_PERIOD):
+    """Pin current averaged over the clock cycle that follows a rise of ready, against its settled value, in percent."""
+    if settled <= 0:
+        raise MeasureError(f"the settled current is {settled:g}, not a sink")
+    if ready + period > times[-1]:
+        raise MeasureError(f"the run ends {times[-1] - ready:g} s after ready, within the cycle that follows it")
+    return 100.0 * (average(times, amps, ready, ready + period) - settled) / settled
+
+
+# each rise of ready in the transition run, with the range that it must find applied
+TRANSITION_CASES = (("raise", "high"), ("lower", "low"), ("wake", "low"))
+
+
+def transition_figures(folder):
+    """Pin current at the rise of ready after a range raise, a range lowering and a wake, at code 1."""
+    folder = Path(folder)
+    check_log(folder)
+    wave = read_table(folder / "transition_wave.txt")
+    times, amps = column(wave, "time"), column(wave, "ipin")
+    low_range, idle = column(wave, "v(low_range)"), column(wave, "v(idle)")
+    level = corner_vdd() / 2
+    settled = {"high": static_current(folder / "transition_static_high.txt"),
+               "low": static_current(folder / "transition_static_low.txt")}
+
+    rises = rising_edges(times, column(wave, "v(ready)"), level)
+    if len(rises) != len(TRANSITION_CASES):
+        raise MeasureError(f"ready rises {len(rises)} times, not once for each of {len(TRANSITION_CASES)} cases")
+    sleeps = rising_edges(times, idle, level)
+    if len(sleeps) != 1 or not rises[1] < sleeps[0] < rises[2]:
+        raise MeasureError(f"idle rises at {sleeps} s, not once between the lowering and the wake")
+    figures = {}
+    for (case, applied), rise in zip(TRANSITION_CASES, rises):
+        found = "low" if interpolate(times, low_range, rise) > level else "high"
+        if found != applied:
+            raise MeasureError(f"the {found} range is applied when ready rises after the {case}")
+        if interpolate(times, idle, rise) > level:
+            raise MeasureError(f"idle is high when ready rises after the {case}")
+        figures[f"{case}_error_pct"] = ready_error_pct(times, amps, rise, settled[applied])
+    figures["ready_error_pct"] = max(abs(value) for value in figures.values())
+    # the run starts at its operating point, where both cores must agree
+    figures["start_error_pct"] = 100.0 * (amps[0] - settled["low"]) / settled["low"]
+    figures["i1_high_static_ua"] = 1e6 * settled["high"]
+    figures["i1_low_static_ua"] = 1e6 * settled["low"]
+    return figures
+
+
+def late_mean(times, values, clock, window, tolerance):
+    """Mean over the last window of the run, which must hold whole clock cycles and agree with the window before.
+
+    The two windows must agree within tolerance of the mean, so a waveform that still drifts fails."""
+    stop = times[-1]
+    means = []
+    for start in (stop - 2 * window, stop - window):
+        cycles = sum(1 for edge in clock if start <= edge < start + window)
+        if abs(cycles - window / CLOCK_PERIOD) > 1:
+            raise MeasureError(f"{cycles} clock edges between {start:g} and {start + window:g} s")
+        means.append(average(times, values, start, start + window))
+    earlier, late = means
+    if late <= 0:
+        raise MeasureError(f"the late mean is {late:g}")
+    if abs(late - earlier) > tolerance * late:
+        raise MeasureError(f"the late mean {late:g} moved from {earlier:g} in one window, so the run has not settled")
+    return late
+
+
+# the late windows of the idle run, and the drift of the sum of both supplies allowed between them
+IDLE_WINDOW = 1e-6
+IDLE_DRIFT = 0.01
+
+
+def idle_figures(folder, estimate="build/seq/power.txt"):
+    """Supply current while disabled with the clock running, and the time to stop the pin current."""
+    folder = Path(folder)
+    check_log(folder)
+    wave = read_table(folder / "idle_wave.txt")
+    times, amps = column(wave, "time"), column(wave, "ipin")
+    level = corner_vdd() / 2
+    disable = falling_edge(times, column(wave, "v(run)"), level)
+    clock = rising_edges(times, column(wave, "v(clk)"), level)
+    if not clock:
+        raise MeasureError("the clock never runs")
+    window_start = times[-1] - 2 * IDLE_WINDOW
+    if clock[0] > window_start or disable > window_start:
+        raise MeasureError(f"the clock starts at {clock[0]:g} s and en falls at {disable:g} s, inside the late windows")
+
+    full = average(times, amps, disable - 2 * CLOCK_PERIOD, disable - 0.1 * CLOCK_PERIOD)
+    if full <= 0:
+        raise MeasureError(f"the pin current before the disable is {full:g}, not a sink")
+    stop = fall_time(times, amps, disable, window_start, 0.01 * full)
+
+    vdd_currents, vddio_currents = column(wave, "ivdd"), column(wave, "ivddio")
+    analog = late_mean(times, [one + other for one, other in zip(vdd_currents, vddio_currents)], clock, IDLE_WINDOW, IDLE_DRIFT)
+    vdd_current = average(times, vdd_currents, times[-1] - IDLE_WINDOW, times[-1])
+    vddio_current = average(times, vddio_currents, times[-1] - IDLE_WINDOW, times[-1])
+    print(f"idle analog current {1e6 * analog:.4g} uA ({1e6 * vdd_current:.4g} from vdd, "
+          f"{1e6 * vddio_current:.4g} from vddio), stop {1e9 * stop:.4g} ns")
+    # the routed logic's idle window, since d_cosim draws no supply current
+    sequencer = sequencer_estimate(estimate, "idle")
+    return {
+        "idle_analog_ua": 1e6 * analog,
+        "idle_vdd_ua": 1e6 * vdd_current,
+        "idle_vddio_ua": 1e6 * vddio_current,
+        "idle_sequencer_estimate_ua": 1e6 * sequencer,
+        "idle_supply_ua": 1e6 * (analog + sequencer),
+        "i31_before_ma": 1e3 * full,
+        "stop_ns": 1e9 * stop,
+    }
+
+
 def sequencer_estimate(path, window="ramp"):
-    """Supply current in A of the routed sequencer over its ramp or its code-31 hold, from flow/power.sh."""
+    """Supply current in A of the routed sequencer over its ramp, its code-31 hold or its idle window, from flow/power.sh."""
     path = Path(path)
     if not path.is_file():
         raise MeasureError(f"{path}: no such file, make power writes it")
@@ -479,8 +597,8 @@ def sequencer_estimate(path, window="ramp"):
 
     if not values.get("activity"):
         raise MeasureError(f"{path}: the activity source is not named")
-    if window not in ("ramp", "hold"):
-        raise MeasureError(f"no window {window}, only ramp and hold")
+    if window not in ("ramp", "hold", "idle"):
+        raise MeasureError(f"no window {window}, only ramp, hold and idle")
     current = 1e-6 * figure(f"{window}_current_ua")
     power = 1e-6 * figure(f"{window}_power_uw")
 
@@ -641,6 +759,8 @@ FIGURES = {
     "dnl": dnl_figures,
     "enable": enable_figures,
     "glitch": glitch_figures,
+    "transition": transition_figures,
+    "idle": idle_figures,
     "tail": tail_figures,
     "stress": stress_figures,
 }

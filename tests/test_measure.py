@@ -825,3 +825,213 @@ def test_fall_time_of_a_known_decay():
     assert measure.fall_time(times, amps, 10e-9, 100e-9, 4e-3) == pytest.approx(10e-9, abs=0.11e-9)
     with pytest.raises(measure.MeasureError):
         measure.fall_time(times, [8e-3] * len(times), 10e-9, 100e-9, 80e-6)
+
+
+# transitions at code 1
+
+GOOD_LOG = "Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\n"
+HIGH_ONE, LOW_ONE = 256e-6 * 1.002, 64e-6 * 1.001
+
+
+def test_rising_edges_are_every_rise_in_order():
+    times = ramp(0.0, 6.0, 7)
+    values = [0.0, 1.0, 1.0, 0.0, 1.0, 0.0, 1.0]
+    assert measure.rising_edges(times, values, 0.5) == pytest.approx([0.5, 3.5, 5.5])
+    assert measure.rising_edges(times, [1.0, 0.0, 0.0, 0.0, 0.0, 0.0, 0.0], 0.5) == []
+
+
+def test_ready_error_averages_the_cycle_after_the_edge():
+    times = ramp(0.0, 1e-6, 1001)
+    # 0.4 % high over the cycle from 300 ns, 2 % low before it, 1.2 % high after it
+    amps = [64e-6 * (0.98 if time < 300e-9 - 1e-12 else 1.004 if time < 400e-9 + 1e-12 else 1.012) for time in times]
+    assert measure.ready_error_pct(times, amps, 300e-9, 64e-6) == pytest.approx(0.4, abs=1e-9)
+    assert measure.ready_error_pct(times, amps, 300e-9, 64e-6 * 1.008) == pytest.approx(100 * (1.004 / 1.008 - 1), abs=1e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.ready_error_pct(times, amps, 300e-9, -64e-6)
+    with pytest.raises(measure.MeasureError):
+        measure.ready_error_pct(times, amps, 950e-9, 64e-6)
+
+
+def write_transition(folder, errors=(0.3, -0.6, 0.2), ranges=("high", "low", "low"), rises=(700, 1500, 2600),
+                     sleep=(1800, 2300), static=(HIGH_ONE, LOW_ONE), log=GOOD_LOG):
+    """Code 1, one sample a ns: ready falls 500 ns before each rise, and the range flips while it is low."""
+    settled = {"high": static[0] if static[0] and static[0] > 0 else HIGH_ONE,
+               "low": static[1] if static[1] and static[1] > 0 else LOW_ONE}
+    falls = [rise - 500 for rise in rises]
+    lines = ["time ipin v(ready) v(low_range) v(idle) v(settle) v(on0)"]
+    for ns in range(2901):
+        case = next((number for number, rise in enumerate(rises) if falls[number] <= ns < rise + 300), None)
+        applied = ranges[case] if case is not None and ns >= falls[case] + 100 else "low"
+        amp = settled[applied]
+        if case is not None:
+            rise = rises[case]
+            if ns < rise:
+                amp *= 0.97
+            elif ns <= rise + 100:
+                amp *= 1 + errors[case] / 100
+            else:
+                amp *= 1 + 2 * errors[case] / 100
+        ready = 0.0 if any(fall < ns < rise for fall, rise in zip(falls, rises)) else 1.2
+        if ns in falls:
+            ready = 0.6
+        if ns in rises:
+            ready = 0.6
+        idle = 1.2 if sleep[0] <= ns < sleep[1] else 0.0
+        low_range = 1.2 if applied == "low" else 0.0
+        lines.append(f"{ns * 1e-9:.9e} {amp:.12e} {ready} {low_range} {idle} {1.2 - ready} 1.2")
+    write(folder / "transition_wave.txt", "\n".join(lines) + "\n")
+    for name, value in zip(("transition_static_high.txt", "transition_static_low.txt"), static):
+        if value is not None:
+            write(folder / name, f" vdd istatic\n 1.2 {value:.12e}\n")
+    write(folder / "run.log", log)
+
+
+def test_transition_figures_of_known_errors(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    write_transition(tmp_path)
+    figures = measure.transition_figures(tmp_path)
+    assert figures["raise_error_pct"] == pytest.approx(0.3, abs=1e-6)
+    assert figures["lower_error_pct"] == pytest.approx(-0.6, abs=1e-6)
+    assert figures["wake_error_pct"] == pytest.approx(0.2, abs=1e-6)
+    assert figures["ready_error_pct"] == pytest.approx(0.6, abs=1e-6)
+    assert figures["start_error_pct"] == pytest.approx(0.0, abs=1e-9)
+    assert figures["i1_high_static_ua"] == pytest.approx(1e6 * HIGH_ONE, rel=1e-9)
+
+
+@pytest.mark.parametrize("errors, worst", [((-0.7, 0.1, 0.4), 0.7), ((0.1, 0.4, -0.7), 0.7), ((0.1, 0.9, 0.2), 0.9)])
+def test_transition_picks_the_largest_magnitude(tmp_path, monkeypatch, errors, worst):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    write_transition(tmp_path, errors=errors)
+    assert measure.transition_figures(tmp_path)["ready_error_pct"] == pytest.approx(worst, abs=1e-6)
+
+
+def test_transition_reads_each_case_against_its_own_range(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    # the raise judged against the low range's settled value would read +300 %
+    write_transition(tmp_path, static=(256e-6, 64e-6), errors=(0.0, 0.0, 0.0))
+    assert measure.transition_figures(tmp_path)["ready_error_pct"] == pytest.approx(0.0, abs=1e-6)
+
+
+@pytest.mark.parametrize("change", [
+    {"ranges": ("low", "low", "low")},
+    {"ranges": ("high", "high", "low")},
+    {"rises": (700, 1500, 2950)},
+    {"sleep": (1200, 1400)},
+    {"sleep": (2700, 2800)},
+    {"static": (None, LOW_ONE)},
+    {"static": (HIGH_ONE, -64e-6)},
+    {"log": GOOD_LOG + "Warning: Dynamic gmin stepping failed\nNote: Transient op started\n"},
+])
+def test_transition_fails_on_a_wrong_or_missing_case(tmp_path, monkeypatch, change):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    write_transition(tmp_path, **change)
+    with pytest.raises(measure.MeasureError):
+        measure.transition_figures(tmp_path)
+
+
+def test_transition_fails_on_a_missing_or_garbled_table(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    write_transition(tmp_path)
+    path = tmp_path / "transition_wave.txt"
+    lines = path.read_text().splitlines()
+    path.write_text("\n".join(lines[:1000] + [lines[1000].replace("e-", "x-")] + lines[1001:]) + "\n")
+    with pytest.raises(measure.MeasureError):
+        measure.transition_figures(tmp_path)
+    path.unlink()
+    with pytest.raises(measure.MeasureError):
+        measure.transition_figures(tmp_path)
+    write_transition(tmp_path)
+    (tmp_path / "run.log").unlink()
+    with pytest.raises(measure.MeasureError):
+        measure.transition_figures(tmp_path)
+
+
+# idle
+
+IDLE_ESTIMATE = ESTIMATE + "idle_power_uw = 6\nidle_current_ua = 5\n"
+
+
+def write_idle(folder, vdd_current=lambda time: 0.2e-6, vddio_current=lambda time: 2.7e-6, clock_start=1.5e-6,
+               fall=20e-9, log=GOOD_LOG, estimate=IDLE_ESTIMATE):
+    """en falls at 0.5 us with 8 mA at the pin, which then falls linearly to 0 over fall; 5.5 us in all."""
+    times = sorted({round(ns * 1e-9, 15) for ns in range(0, 5501, 5)} | {round(0.5e-6 + ps * 1e-12, 15) for ps in range(0, 40001, 100)})
+    lines = ["time ipin ivdd ivddio v(run) v(clk)"]
+    for time in times:
+        after = time - 0.5e-6
+        amp = 8e-3 if after <= 0 else max(0.0, 8e-3 * (1 - after / fall))
+        run = 1.2 if after < -1e-12 else 0.6 if after < 1e-12 else 0.0
+        phase = (time - clock_start) % 100e-9
+        clock = 1.2 if time >= clock_start and phase < 50e-9 else 0.0
+        lines.append(f"{time:.12e} {amp:.9e} {vdd_current(time):.9e} {vddio_current(time):.9e} {run} {clock}")
+    write(folder / "idle_wave.txt", "\n".join(lines) + "\n")
+    write(folder / "run.log", log)
+    return write(folder / "power.txt", estimate)
+
+
+def test_idle_figures_of_a_known_wave(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    estimate = write_idle(tmp_path)
+    figures = measure.idle_figures(tmp_path, estimate)
+    assert figures["idle_vdd_ua"] == pytest.approx(0.2, rel=1e-6)
+    assert figures["idle_vddio_ua"] == pytest.approx(2.7, rel=1e-6)
+    assert figures["idle_analog_ua"] == pytest.approx(2.9, rel=1e-6)
+    assert figures["idle_sequencer_estimate_ua"] == pytest.approx(5.0, rel=1e-9)
+    assert figures["idle_supply_ua"] == pytest.approx(7.9, rel=1e-6)
+    assert figures["i31_before_ma"] == pytest.approx(8.0, rel=1e-9)
+    # 1 % of 8 mA is left 19.8 ns after the source edge
+    assert figures["stop_ns"] == pytest.approx(19.8, abs=0.11)
+    write_idle(tmp_path, fall=8e-9)
+    assert measure.idle_figures(tmp_path, estimate)["stop_ns"] == pytest.approx(7.92, abs=0.11)
+
+
+def test_idle_supply_is_read_late(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    # 30 uA from vddio until 1 us and 3 uA after: only the late windows count
+    estimate = write_idle(tmp_path, vddio_current=lambda time: 30e-6 if time < 1e-6 else 3e-6)
+    assert measure.idle_figures(tmp_path, estimate)["idle_vddio_ua"] == pytest.approx(3.0, rel=1e-6)
+
+
+@pytest.mark.parametrize("change", [
+    {"vddio_current": lambda time: 2.7e-6 * (1 + 0.05 * time / 1e-6)},
+    {"vdd_current": lambda time: 0.2e-6 - 0.1e-6 * time / 1e-6},
+    {"clock_start": 4e-6},
+    {"clock_start": 6e-6},
+    {"fall": 4e-6},
+    {"log": GOOD_LOG + "Note: Transient op started\n"},
+    {"estimate": ESTIMATE},
+    {"estimate": ESTIMATE + "idle_power_uw = 6\n"},
+    {"estimate": ESTIMATE + "idle_power_uw = 6\nidle_current_ua = 0\n"},
+    {"estimate": ESTIMATE + "idle_power_uw = 6\nidle_current_ua = 10\n"},
+    {"estimate": ESTIMATE + "idle_power_uw = 6\nidle_current_ua = five\n"},
+])
+def test_idle_fails_on_a_drifting_run_or_a_missing_input(tmp_path, monkeypatch, change):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    estimate = write_idle(tmp_path, **change)
+    with pytest.raises(measure.MeasureError):
+        measure.idle_figures(tmp_path, estimate)
+
+
+def test_idle_fails_without_its_table(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    estimate = write_idle(tmp_path)
+    (tmp_path / "idle_wave.txt").unlink()
+    with pytest.raises(measure.MeasureError):
+        measure.idle_figures(tmp_path, estimate)
+
+
+def test_sequencer_estimate_reads_the_idle_window(tmp_path):
+    path = write(tmp_path / "power.txt", IDLE_ESTIMATE)
+    assert measure.sequencer_estimate(path, "idle") == pytest.approx(5e-6, rel=1e-9)
+
+
+def test_late_mean_of_whole_cycles():
+    times = ramp(0.0, 5e-6, 5001)
+    clock = [index * 100e-9 + 20e-9 for index in range(50)]
+    values = [1e-6 if time < 1e-6 else 3e-6 for time in times]
+    assert measure.late_mean(times, values, clock, 2e-6, 0.01) == pytest.approx(3e-6, rel=1e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.late_mean(times, values, clock, 2.5e-6, 0.01)
+    with pytest.raises(measure.MeasureError):
+        measure.late_mean(times, values, clock[:30], 2e-6, 0.01)
+    with pytest.raises(measure.MeasureError):
+        measure.late_mean(times, [-value for value in values], clock, 2e-6, 0.01)
