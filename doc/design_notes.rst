@@ -215,3 +215,40 @@ The rail lags vddio by about 0.85 V at the slow corners while vddio ramps. With 
 The loads see only the rail, and with their first 0.5 um width the pin current took 12.6 ns to fall under 1 % after ``cas_en`` fell with code 31 held, at ss_cold with vddio 3.6 V (``signoff sim signoff/penrill.toml shift_timing --corner ss_cold``), against 6.7 ns with the first shifter. They are 1.5 um wide. ``xoff_core`` was first driven by a kit inverter, which gave 5.7 ns in that deck, but its fast pull-down snapped ``vcas`` down at every step from code 1 to 0 and coupled current into the pin through the cascode's gate-drain capacitance: 218 uA at the pin against 64 uA at code 1 at tt in the low range, 2.34 LSB above the band, and 3.73 LSB at ff_hot (``signoff sim signoff/penrill.toml glitch --samples 0``, which scores that step). The gate of ``xoff_core`` now rises through a weak 0.3/2 um pmos. A scratch deck of the core stepping from code 1 to 0 with ``cas_en``, through the sequencer's output buffers, gives 85 uA over the band at tt and 104 uA at ff_hot in the low range (1.32 and 1.61 LSB), where the first shifter gave 86 uA at tt. With 0.5 um loads and the weak gate it gave 18 and 43 uA, but the sink then stopped more slowly: in a second scratch deck that clears every bit and ``cas_en`` at once, as ``en`` falling does, the pin current falls under 1 % in 6.6 ns at tt and 11.9 ns at ss_hot with the 1.5 um loads, in 8.7 and 16.5 ns with 0.5 um loads, in 7.0 and 11.5 ns with the first shifter, and in 4.0 and 8.7 ns with the kit inverter on ``xoff_core`` (high range, code 31, each from the bit sources' edge). So the sink stops in about the time of the first circuit, which already took more than 10 ns at ss_hot. ``vcas`` reaches 90 % of its level 30 ns after ``cas_en`` rises at ss_cold with vddio 3.6 V (``shift_timing``).
 
 The output cascode is still not met. Its drain is the pin, and the ``poweron`` rows hold ``vcas`` under 0.2 V while the sink is disabled, so its gate-drain voltage reaches 3.59 V with the pin at 3.6 V at every corner. No pull-down level can meet both, and a second thick-oxide device in series at the pin, or a gate-drain rating of 3.6 V for a device that is off, would be needed.
+
+Supply current while disabled
+-----------------------------
+
+The first circuit kept every unit on the dump while disabled and drew 7.91 mA from vdd and 211 uA from vddio in the high range at tt. Each unit steering cell now takes ``idle`` from the sequencer, which is high while the sink is disabled: a header cuts the supply of both rise devices and both switch gates are pulled low. Both bias copies stop through a 20/0.13 um switch in the source of the replica's finger, which costs about 2 % of the copies' current (68.70 against 69.93 uA at ff_hot, code 0, from operating points of a scratch deck made from the ``stress`` run folder of c015f85). An operating point of the disabled core in that deck then gave 0.23 uA from vdd and 2.70 uA from vddio at tt, but 7.78 uA from vdd at ff_hot. With the copies stopped, ``vcasd`` floated near 0.5 V, and the 992 um dump cascode passed that current from vdd into the 31 dump switches that were off. A pull-down on ``vcasd`` driven by ``idle`` brought vdd to 0.18 uA at ff_hot. The vddio part is the level shifter's rail, about 2.8 uA in the bleed and 0.8 uA in the vdd detector's trickle at ff_hot.
+
+The row ``idle_supply`` takes the analog part from a transient of the core (``idle``: code 31, then every bit and ``cas_en`` low and ``settle`` and ``idle`` high on one edge, with the sequencer's clock input buffer running at 10 MHz), averaged over the last microseconds of 24 us, with the reference fed from a supply of its own. It adds the routed sequencer's idle window from ``make power``. The analog part reads 2.85 uA at tt, 1.77 uA at ss_cold, 1.52 uA at ss_hot and 4.31 uA at ff_hot in both ranges (``signoff sim signoff/penrill.toml idle --at high_range=0,1 --samples 0`` at each corner, extracted array, before the disable change below, which moves only the transition). Of the vdd part at tt, 0.15 uA is the clock buffer's switching and 3 nA the nine output buffers. A first check that each supply's mean agrees within 1 % between two late windows failed on vdd, because the clock buffer's charge a cycle scatters by about 2 % with the solver's time points. The check now applies to the sum of both supplies, where the scatter is 0.1 %.
+
+Turn-off under idle
+-------------------
+
+With the first idle cell, whose output-gate pull-down was 1/0.13 um, the gate fell in under 1 ns when ``en`` fell, and the channel charge of the 31 output switches went to ``vc`` while the cascode was still on. A scratch deck of the core at code 31 that clears every bit and ``cas_en`` and raises ``settle`` and ``idle`` on one edge through the sequencer's buffers read a spike of 1.1 mA over the code-31 current at tt (4.3 LSB in the high range, 20.3 LSB in the low range). A weaker pull-down spread the charge but did not stop the pin sooner: 0.3/1 um gave 1.6 LSB (high) and 6.6 LSB (low) at tt, 0.3/8 um 1.25 LSB (low). The time to fall under 1 % stayed at 6.2 ns at tt and 10.5 to 11.1 ns at ss_hot, set by the displacement current of the cascode's gate-drain capacitance while ``vcas`` falls. The ``idle`` bench gave 10.41 ns (high range) and 11.37 ns (low range) at ss_hot with the 1/0.13 um pull-down (``signoff sim signoff/penrill.toml idle --corner ss_hot --at high_range=0,1 --samples 0``), where 1 % of the low range is 19.8 uA and the displacement reached 86 uA.
+
+The cascode now has a third pull-down on ``vcas``, 20/0.45 um, driven straight from ``idle``, so the cascode stops within a few ns of ``en`` falling, before most of the output gates' charge is released. The output gate's idle pull-down is 0.3/8 um, and the gate falls from 90 % to 10 % in 30.7 ns at tt. The step from code 1 to 0, where ``idle`` stays low, keeps the slow ``xoff_core`` of the entry 'Thick-oxide gates at vddio'. The scratch deck then gives the following (over the code-31 current, and from the source edge to under 1 %).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - High range
+     - Low range
+   * - tt
+     - 0.03 LSB, 3.3 ns
+     - 0.07 LSB, 3.5 ns
+   * - ss_cold
+     - 0.84 LSB, 5.8 ns
+     - 2.39 LSB, 5.9 ns
+   * - ss_hot
+     - 0.55 LSB, 6.4 ns
+     - 1.24 LSB, 6.6 ns
+
+At ff_hot a 10 um version of the same pull-down gave 0.02 and 0.06 LSB, 3.2 and 3.5 ns. The ``idle`` bench on the changed circuit gives 6.22 ns (high range) and 6.44 ns (low range) at ss_hot. In the waveform of the remaining spike at ss_cold (low range) the output gate rises from 1.080 to 1.156 V over the nanosecond in which the bit falls, while neither its rise device nor its pull-down holds it yet, and the pin follows. The turn-off has no row, so the spike is recorded here.
+
+Ready before the gate has moved
+-------------------------------
+
+The row ``ready_error`` reads the core alone on the sequencer's own timing at a target of 1 (``transition``). Its sources are typed out by ``scripts/gen_transition.py`` from an Icarus run of the RTL, so a change of the sequencer's timing fails the build until they are typed out again. The figure is the pin current averaged over the clock cycle after ``ready`` rises, against an operating point of the core at code 1 with the settle switch open. On the RTL of c015f85 it read 1.48 % low at tt and 3.84 % low at ss_hot after a range raise, +0.22 to +0.57 % after a lowering and +0.26 to +0.38 % after a wake (``signoff sim signoff/penrill.toml transition --samples 0`` at each corner, extracted array). The settle switch opened 2.0 us after the flip and 1.5 us after a wake, and at ss_hot ``ga`` then stood 6.4 mV short of its settled 0.8947 V after the raise. The first run of the deck took 224 s at tt, three quarters of it in the sparse solver's factorisation, and with KLU it took 58 s with every case within 0.002 %.
