@@ -19,7 +19,7 @@ A synthesized sequencer ramps the code by one LSB every two clock cycles on enab
                  +-- rppd --+-- ga -- 124 unit fingers                  vc
                     settle  |          | d0..d4                         |
                     switch  cmim       +-- 31 unit steering cells -- on: vc, off: vdump -- dump cascode -- vdd
-    clk, rst_n, en, high_range, code[4:0] -- sequencer -- on[4:0], cas_en, low_range, settle, ready
+    clk, rst_n, en, high_range, code[4:0] -- sequencer -- on[4:0], cas_en, low_range, settle, idle, ready
 
 Pins
 ----
@@ -118,11 +118,13 @@ Operating conditions
 Operation
 ---------
 
-``en`` and ``high_range`` pass through the same two-stage synchroniser. Once ``en`` is seen, the code stays at 0 for two cycles and then moves one LSB toward ``code`` every two cycles. ``code`` is taken after two equal samples, so a code change while enabled is slewed in the same way, and a ramp holds while the synchronised code is unsettled. The cascode is enabled whenever the code is not 0. ``en`` low clears the code and the cascode asynchronously. While disabled every unit dumps into ``vdd``, so the array, the reference and the filter stay at their operating point and enable never waits on the filter.
+``en`` and ``high_range`` pass through the same two-stage synchroniser. Once ``en`` is seen, the code stays at 0 for two cycles and then moves one LSB toward ``code`` every two cycles. ``code`` is taken after two equal samples, so a code change while enabled is slewed in the same way, and a ramp holds while the synchronised code is unsettled. The cascode is enabled whenever the code is not 0. ``en`` low clears the code and the cascode asynchronously.
 
-``ready`` rises when the settle switch opens, 10 cycles after the last step, or at once when the target is 0 and a target has been taken since ``en``. ``clk`` may be stopped once ``ready`` is high, or while ``en`` is low.
+While disabled, both switches of every unit steering cell are off and both cascode bias copies are stopped, so the array carries no current, while the reference and the filter stay biased through the diode and enable never waits on the filter. The sequencer's clock is gated off then, except for the ``en`` synchroniser. On ``en`` the units return to the dump two cycles before the first step.
 
-A range change is applied only at code 0. Made while enabled, it ramps the code to 0, switches the range there with the settle switch closed, holds the code at 0 for 8 cycles while the diode gate moves, and ramps back to the target, with ``ready`` low throughout. A range change made together with ``en`` is applied before the first step.
+``ready`` rises when the settle switch opens, 10 cycles after the last step, or at once when the target is 0 and a target has been taken since ``en``. After every range change and every enable, the settle switch also stays closed, and ``ready`` low, for 60 cycles, while the gate makes its large move. The ramp goes on meanwhile, so only short ramps wait on it. ``ready`` falls at once, without a clock, whenever ``high_range`` or ``code`` differ from what is applied. Every change needs the clock to be applied, so ``clk`` may be stopped once ``ready`` is high, or while ``en`` is low, only as long as neither pin changes.
+
+A range change is applied only at code 0. Made while enabled, it ramps the code to 0, switches the range there with the settle switch closed, holds the code at 0 for 8 cycles while the diode gate moves, and ramps back to the target, with ``ready`` low throughout. A range change made together with ``en``, or while disabled, is applied before the first step.
 
 With a 10 MHz clock a ramp to code 31 takes 6.2 us. In the whole-circuit bench ``en`` rises 0.2 us after reset release, so the first ramp also waits on the 8-cycle hold of the range change that reset release makes in the high range, and the current is within 1 % of its final value about 7.05 us after ``en`` rises (table below, row on enable).
 
