@@ -16,8 +16,8 @@ export LIB_FILES = $(TYP_LIB_FILES)
 export CORNERS = slow fast
 
 # floorplan
-export CORE_UTILIZATION = 40
-export PLACE_DENSITY = 0.6
+export CORE_UTILIZATION = 35
+export PLACE_DENSITY = 0.5
 export MAKE_TRACKS = $(PROJECT_ROOT)/flow/tracks.tcl
 
 # the liberty fanout limit of 8 holds on the clock tree too

@@ -42,7 +42,7 @@ done
 yosys -q -l "$work/cells.log" -p "read_liberty -ignore_miss_func $liberty; write_verilog -noattr $work/cells.v"
 iverilog -g2012 -o "$work/power.vvp" "$testbench" "$work/cells.v" "$results/6_final.v"
 declare -A cycles
-for window in ramp hold; do
+for window in ramp hold idle; do
   vvp -n "$work/power.vvp" +window=$window +vcd="$work/$window.vcd" > "$work/$window.log" 2>&1 \
     || { cat "$work/$window.log" >&2; fail "the $window simulation stopped"; }
   cycles[$window]=$(sed -n "s/^$window = \([0-9]*\) cycles$/\1/p" "$work/$window.log")
@@ -65,7 +65,7 @@ EOF
 
 number='^[0-9]+(\.[0-9]+)?([eE][-+]?[0-9]+)?$'
 declare -A total sequential clock annotated
-for window in ramp hold; do
+for window in ramp hold idle; do
   log=$work/power_$window.log
   export POWER_ODB=$results/6_final.odb POWER_SPEF=$results/6_final.spef
   export POWER_SDC=$root/flow/penrill_seq.sdc POWER_LIBERTY=$liberty
@@ -111,6 +111,11 @@ ramp_cycles = ${cycles[ramp]}
 ramp_power_uw = $(microwatts "${total[ramp]}")
 ramp_current_ua = $(microamperes "${total[ramp]}")
 ramp_to_hold = $(awk -v r="${total[ramp]}" -v h="${total[hold]}" 'BEGIN { printf "%.4g", r / h }')
+idle_cycles = ${cycles[idle]}
+idle_power_uw = $(microwatts "${total[idle]}")
+idle_current_ua = $(microamperes "${total[idle]}")
+idle_sequential_uw = $(microwatts "${sequential[idle]}")
+idle_clock_uw = $(microwatts "${clock[idle]}")
 EOF
 mv "$temporary" "$out"
 cat "$out"

@@ -92,10 +92,11 @@ module penrill_model #(
 
   // pin
   // The output conductance is measured at full scale and taken in proportion to the steered units.
+  // While idle both switches of every unit are off, so nothing reaches the pin.
   real output_resistance;
 
   assign output_resistance = low_range ? OutputResistanceLow : OutputResistanceHigh;
-  assign pin_current = cas_en ? weight * unit_current
+  assign pin_current = cas_en && !idle ? weight * unit_current
                                 + (pin_voltage - PinNominal) * (weight / 31.0) / output_resistance
                               : 0.0;
 

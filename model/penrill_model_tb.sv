@@ -27,8 +27,8 @@ module penrill_model_tb;
   localparam real Pi = 3.141592653589793;
 
   logic       clk = 1'b0;
-  logic       rst_n = 1'b0;
-  logic       en = 1'b0;
+  logic       rst_n;
+  logic       en;
   logic       high_range = HighRange;
   logic [4:0] code = 5'd31;
   real        pin_voltage = 2.0;
@@ -100,7 +100,12 @@ module penrill_model_tb;
     end
   endtask
 
+  // rst_n and en start unknown and fall together, so that the clear reaches the flip-flops
+  // on the sequencer's gated clock, which see no edge before en
   initial begin
+    #1.0;
+    rst_n = 1'b0;
+    en = 1'b0;
     case (Record)
       "fs":        full_scale;
       "linearity": linearity;

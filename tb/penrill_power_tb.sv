@@ -5,10 +5,11 @@ module penrill_power_tb;
   localparam real Period = 100.0;
   localparam int  RampLimit = 100;
   localparam int  HoldCycles = 400;
+  localparam int  IdleCycles = 400;
 
   logic       clk = 1'b0;
-  logic       rst_n = 1'b0;
-  logic       en = 1'b0;
+  logic       rst_n;
+  logic       en;
   logic       high_range = 1'b1;
   logic [4:0] code = 5'd31;
   wire  [4:0] on;
@@ -47,16 +48,20 @@ module penrill_power_tb;
   endtask
 
   initial begin
-    if (!$value$plusargs("window=%s", window) || !(window == "ramp" || window == "hold"))
-      $fatal(1, "give +window=ramp or +window=hold");
+    if (!$value$plusargs("window=%s", window) || !(window == "ramp" || window == "hold" || window == "idle"))
+      $fatal(1, "give +window=ramp, +window=hold or +window=idle");
     if (!$value$plusargs("vcd=%s", vcd)) $fatal(1, "give +vcd=FILE");
 
-    // reset, then parked in the high range long enough for the range register to follow
+    // rst_n and en start unknown and fall together, so that the clear reaches the flip-flops
+    // on the gated clock, which see no edge before en
+    #(Period / 20.0);
+    rst_n = 1'b0;
+    en = 1'b0;
     repeat (3) @(posedge clk);
     #(Period / 4.0) rst_n = 1'b1;
     repeat (20) @(posedge clk);
-    if (low_range !== 1'b0) $fatal(1, "the range register did not follow high_range");
 
+    // the range register takes the high range after en, so the ramp starts with its flip
     quarter_after_edge();
     if (window == "ramp") open_window();
     #(Period / 20.0) en = 1'b1;
@@ -79,11 +84,24 @@ module penrill_power_tb;
     // code 31 held with the clock running
     repeat (20) @(posedge clk);
     #(Period / 4.0);
-    open_window();
-    repeat (HoldCycles) @(posedge clk);
+    if (window == "hold") begin
+      open_window();
+      repeat (HoldCycles) @(posedge clk);
+      #(Period / 4.0);
+      if (on !== 5'd31 || ready !== 1'b1) $fatal(1, "code 31 was not held");
+      $display("hold = %0d cycles", HoldCycles);
+      close_window();
+    end
+
+    // disabled after the ramp, with the clock running and the sequencer's clock gated
+    #(Period / 20.0) en = 1'b0;
+    repeat (20) @(posedge clk);
     #(Period / 4.0);
-    if (on !== 5'd31 || ready !== 1'b1) $fatal(1, "code 31 was not held");
-    $display("hold = %0d cycles", HoldCycles);
+    open_window();
+    repeat (IdleCycles) @(posedge clk);
+    #(Period / 4.0);
+    if (idle !== 1'b1 || on !== 5'd0 || cas_en !== 1'b0 || ready !== 1'b0) $fatal(1, "the sequencer was not idle");
+    $display("idle = %0d cycles", IdleCycles);
     close_window();
   end
 

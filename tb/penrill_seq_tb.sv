@@ -8,11 +8,13 @@ module penrill_seq_tb;
 
   // en to ready takes about 76 cycles: synchroniser and start, 31 steps of two, 10 settle cycles
   localparam int RampCycles = 80;
+  localparam int HoldCycles = 60;
 
   logic       clk = 1'b0;
   logic       clock_on = 1'b1;
   logic       rst_n = 1'b1;
-  logic       en = 1'b0;
+  // en starts unknown, so that its fall with reset clears the flip-flops on the gated clock
+  logic       en;
   logic       high_range = 1'b0;
   logic [4:0] code = 5'd0;
   real        pin_voltage = 2.0;
@@ -28,6 +30,7 @@ module penrill_seq_tb;
   wire       cas_en    = sink.cas_en;
   wire       low_range = sink.low_range;
   wire       settle    = sink.settle;
+  wire       idle      = sink.idle;
 
   // the clock stops low
   always begin
@@ -60,6 +63,16 @@ module penrill_seq_tb;
     return (difference < 0.0 ? -difference : difference) / lsb(low_range);
   endfunction
 
+  // flips of the range register and wakes, each starting the filter hold
+  int         flip_edge = -1000;
+  int         wake_edge = -1000;
+  bit         target_sampled = 1'b0;
+  realtime    pin_time = -1.0;
+
+  function automatic int hold_edge();
+    return flip_edge > wake_edge ? flip_edge : wake_edge;
+  endfunction
+
   // pin samples at each rising edge, [0] the latest
   int         edges = 0;
   int         edges_out_of_reset = 0;
@@ -77,11 +90,15 @@ module penrill_seq_tb;
     end
     code_history[0]  = code;
     range_history[0] = high_range;
+
+    // the sequencer reads a code seen at two edges at or after the wake
+    if (edges - wake_edge >= 3 && code_history[2] == code_history[3]) target_sampled = 1'b1;
   end
 
   // case watches, set by the cases
   bit         checking = 1'b0;
   bit         frozen = 1'b0;
+  real        frozen_current;
   bit         ready_barred = 1'b0;
   bit         range_watch = 1'b0;
   logic       range_expected;
@@ -92,6 +109,18 @@ module penrill_seq_tb;
   int         step_edge = -100;
   realtime    step_time = -1.0;
   logic [4:0] on_last = 5'd0;
+
+  task automatic freeze();
+    frozen = 1'b1;
+    frozen_current = pin_current;
+  endtask
+
+  // the clock may be stopped, so the current is read here as well as at the edges
+  task automatic thaw();
+    if (pin_current > frozen_current * (1.0 + 1e-6) + 1e-12 || pin_current < frozen_current * (1.0 - 1e-6) - 1e-12)
+      fail("pin current moved where it must hold");
+    frozen = 1'b0;
+  endtask
 
   // steps
   always @(on) begin
@@ -104,6 +133,7 @@ module penrill_seq_tb;
         if (edges - step_edge < 2) fail($sformatf("steps %0d cycle apart", edges - step_edge));
         if (range_watch && low_range !== range_expected)
           fail($sformatf("step to %0d in the other range", on));
+        if (!target_sampled) fail($sformatf("step to %0d before a code was sampled after the wake", on));
         step_edge = edges;
         step_time = $realtime;
       end
@@ -123,15 +153,63 @@ module penrill_seq_tb;
       if (cas_en !== 1'b0) fail("range register changed with the cascode on");
       if (settle !== 1'b1) fail("range register changed with the settle switch open");
       if (frozen) fail("range register changed where it must hold");
+
+      // a flip reads the range sampled two edges before it, and never one from before the wake
+      if (rst_n) begin
+        if (changed != edge_time) fail("range register changed without a clock edge");
+        if (edges - wake_edge < 2) fail("range register changed on a range sampled before the wake");
+        if (low_range !== !range_history[2]) fail("range register changed against the pin");
+        flip_edge = edges;
+      end
     end
   end
 
-  always @(cas_en, settle, ready) begin
+  always @(negedge idle) begin
+    wake_edge = edges;
+    target_sampled = 1'b0;
+    if (checking && $realtime != edge_time) fail("idle fell without a clock edge");
+  end
+
+  always @(cas_en, settle) begin
     if (checking && frozen) fail("outputs moved where they must hold");
   end
 
+  always @(code, high_range) pin_time = $realtime;
+
+  // ready moves between edges only with the pins, and only while it follows what is applied
   always @(posedge ready) begin
-    if (checking && ready_barred) fail("ready high where it must stay low");
+    if (checking) begin
+      if (ready_barred) fail("ready high where it must stay low");
+      if (edges - hold_edge() < HoldCycles)
+        fail($sformatf("ready %0d cycles after a range flip or wake", edges - hold_edge()));
+      if ($realtime != edge_time && $realtime != pin_time) fail("ready rose away from a clock edge and a pin change");
+      #0.01;
+      if (!ready) fail("ready pulsed high");
+    end
+  end
+
+  always @(ready, code, high_range, on, low_range) begin
+    if (checking) begin
+      #0.01;
+      if (ready === 1'b1 && (code !== on || high_range !== !low_range))
+        fail($sformatf("ready with the pins at code %0d, high_range %0d against code %0d applied", code, high_range, on));
+    end
+  end
+
+  // ready is settled anded with the pins compared against target and the range register, so a
+  // pulse on ready can only be avoided if those two never move on an edge where settled is high
+  // before or after it, which zero-delay simulation of the AND alone would not show
+  always @(posedge clk) begin
+    logic       settled_before;
+    logic [4:0] target_before;
+    logic       range_before;
+    settled_before = sink.sequencer.settled;
+    target_before = sink.sequencer.target;
+    range_before = low_range;
+    #0.5;
+    if (checking && rst_n && (settled_before || sink.sequencer.settled)
+        && (sink.sequencer.target !== target_before || low_range !== range_before))
+      fail("target or range register moved on an edge with settled high");
   end
 
   // en low or reset clears the sink at once
@@ -147,10 +225,14 @@ module penrill_seq_tb;
   end
 
   // rules at every edge
+  // ready and settle are taken as the edge comes, ahead of the flip-flops' updates, since ready
+  // may also have moved with the pins between edges
   logic ready_before = 1'b0;
   logic settle_before = 1'b1;
 
   always @(posedge clk) begin
+    ready_before = ready;
+    settle_before = settle;
     #1;
     if (checking) begin
       // icarus gives $isunknown of a concatenation wrongly, so the reduction is used
@@ -167,6 +249,11 @@ module penrill_seq_tb;
         fail($sformatf("settle switch opened %0d cycles after a step", edges - step_edge));
       if (!ready_before && ready && on != 5'd0 && !(settle_before && !settle))
         fail("ready rose without the settle switch opening");
+      if ((!settle || ready) && edges - hold_edge() < HoldCycles)
+        fail($sformatf("settle switch open or ready %0d cycles after a range flip or wake", edges - hold_edge()));
+      if (frozen && (pin_current > frozen_current * (1.0 + 1e-6) + 1e-12
+                     || pin_current < frozen_current * (1.0 - 1e-6) - 1e-12))
+        fail("pin current moved where it must hold");
       if (edges_out_of_reset > 4) begin
         if (ready && code_history[2] == code_history[3] && on != code_history[2])
           fail($sformatf("ready at code %0d against a target of %0d", on, code_history[2]));
@@ -183,8 +270,6 @@ module penrill_seq_tb;
         target_distance = now;
       end
     end
-    ready_before = ready;
-    settle_before = settle;
   end
 
   // stimulus helpers
@@ -228,7 +313,7 @@ module penrill_seq_tb;
       fail($sformatf("pin current %.3f uA for code %0d", 1e6 * pin_current, target));
   endtask
 
-  // disabled in the given range, long enough for the gate to follow it
+  // disabled with the given pins, which the gated sequencer only reads after en
   task automatic park(input logic high, input logic [4:0] target);
     after_edge(20.0);
     en = 1'b0;
@@ -340,7 +425,7 @@ module penrill_seq_tb;
     park(1'b1, 5'd0);
     after_edge(30.0);
     en = 1'b1;
-    repeat (40) begin
+    repeat (HoldCycles + 10) begin
       @(posedge clk);
       #1;
       if (!settle) fail("settle switch open at code 0");
@@ -384,15 +469,16 @@ module penrill_seq_tb;
   endtask
 
   // ready only after the settle switch opens and once a target is taken since en
+  // With a target of 0, ready rises as the wake's hold runs out, 62 edges after en is set.
   task automatic ready_rules();
     park(1'b1, 5'd0);
     after_edge(45.0);
     en = 1'b1;
     begin
       int seen = edges;
-      wait_ready(10);
-      if (edges - seen < 3) fail("ready with a target of 0 before en was seen");
-      if (edges - seen > 4) fail("ready late with a target of 0");
+      wait_ready(HoldCycles + 10);
+      if (edges - seen < HoldCycles + 2) fail("ready with a target of 0 before the hold ran out");
+      if (edges - seen > HoldCycles + 2) fail("ready late with a target of 0");
     end
 
     for (int k = 0; k < 3; k++) begin
@@ -418,8 +504,8 @@ module penrill_seq_tb;
     en = 1'b1;
     begin
       int seen = edges;
-      wait_ready(10);
-      if (edges - seen < 4) fail("ready before the target of 0 was taken");
+      wait_ready(HoldCycles + 10);
+      if (edges - seen < HoldCycles + 2) fail("ready before the target of 0 was taken");
     end
 
     // en high at reset release
@@ -480,17 +566,39 @@ module penrill_seq_tb;
       expect_level(k % 2 == 0 ? 13 : 11, 1'b0);
     end
 
-    // a code held for one sample is never taken
+    // and a one-LSB change to 0, where ready rises as the code reaches 0, and back
+    for (int k = 0; k < 2; k++) begin
+      park(1'b1, 5'd1);
+      enable_to(5'd1);
+      cycles(k);
+      after_edge(40.0);
+      code = 5'd0;
+      wait_code(0, 10);
+      wait_ready(20);
+      expect_level(0, 1'b0);
+      cycles(k);
+      after_edge(40.0);
+      code = 5'd1;
+      wait_code(1, 10);
+      wait_ready(20);
+      expect_level(1, 1'b0);
+    end
+
+    // a code held for one sample is never taken, and ready is low only while it is on the pins
     park(1'b1, 5'd12);
     enable_to(5'd12);
     after_edge(50.0);
+    freeze();
     code = 5'd30;
-    frozen = 1'b1;
+    #1;
+    if (ready) fail("ready high with a code on the pins that is not applied");
     after_edge(50.0);
     code = 5'd12;
+    #1;
+    if (!ready) fail("ready not back with the applied code on the pins");
     cycles(10);
     #1;
-    frozen = 1'b0;
+    thaw();
     if (!ready) fail("ready lost over a code held for one sample");
     expect_level(12, 1'b0);
   endtask
@@ -563,7 +671,7 @@ module penrill_seq_tb;
     expect_level(31, 1'b0);
     range_watch = 1'b0;
 
-    // with a target of 0, ready drops while the range switches and the gate follows
+    // with a target of 0, ready drops while the range switches and the gate follows under the hold
     for (int k = 0; k < 2; k++) begin
       logic high = k == 0;
       park(high, 5'd0);
@@ -583,8 +691,8 @@ module penrill_seq_tb;
         end
         if (low_range !== high) fail("range never switched at code 0");
         switched = edges;
-        wait_ready(20);
-        if (edges - switched < 8) fail($sformatf("ready %0d cycles after the range switched", edges - switched));
+        wait_ready(HoldCycles + 10);
+        if (edges - switched < HoldCycles) fail($sformatf("ready %0d cycles after the range switched", edges - switched));
       end
       expect_level(0, high);
     end
@@ -619,6 +727,151 @@ module penrill_seq_tb;
     expect_level(31, 1'b0);
   endtask
 
+  // polled just after each edge until the range register holds the given range
+  task automatic wait_range(input logic low, input int limit);
+    int count = 0;
+    #0.5;
+    while (low_range !== low && count < limit) begin
+      @(posedge clk);
+      #0.5;
+      count++;
+    end
+    if (low_range !== low) fail($sformatf("range not switched within %0d cycles", limit));
+  endtask
+
+  // settle closed and ready low for the hold from the given edge, then ready as it runs out
+  task automatic expect_hold(input string what, input int from);
+    int count = 0;
+    #1;
+    while (!ready && count < RampCycles + 20) begin
+      if (edges - from < HoldCycles && (!settle || ready))
+        fail($sformatf("settle switch open %0d cycles after the %s", edges - from, what));
+      @(posedge clk);
+      #1;
+      count++;
+    end
+    if (!ready) fail($sformatf("no ready after the %s", what));
+    else if (edges - from < HoldCycles) fail($sformatf("ready %0d cycles after the %s", edges - from, what));
+    else if (edges - from > HoldCycles + 1)
+      fail($sformatf("ready %0d cycles after the %s, not as the hold ran out", edges - from, what));
+  endtask
+
+  // range flips and wakes at a target of 1
+  task automatic filter_hold();
+    for (int k = 0; k < 2; k++) begin
+      logic high = k == 0;
+      park(!high, 5'd1);
+      enable_to(5'd1);
+      expect_level(1, high);
+      after_edge(40.0);
+      high_range = high;
+      wait_range(!high, 20);
+      expect_hold(high ? "range raise" : "range lowering", flip_edge);
+      expect_level(1, !high);
+    end
+
+    // wake in the applied range
+    park(1'b0, 5'd1);
+    after_edge(35.0);
+    en = 1'b1;
+    @(negedge idle) #0.5;
+    expect_hold("wake", wake_edge);
+    if (flip_edge > wake_edge) fail("range flipped on a wake in the applied range");
+    expect_level(1, 1'b1);
+
+    // wake with the range raised while disabled, flipped two edges after the wake
+    park(1'b1, 5'd1);
+    after_edge(35.0);
+    en = 1'b1;
+    @(negedge idle) #0.5;
+    wait_range(1'b0, 4);
+    if (flip_edge != wake_edge + 2) fail($sformatf("range flipped %0d edges after the wake", flip_edge - wake_edge));
+    expect_hold("wake with a range change", flip_edge);
+    expect_level(1, 1'b0);
+
+    // en raised with high_range high just after reset release, which selects the low range
+    park(1'b1, 5'd1);
+    after_edge(30.0);
+    rst_n = 1'b0;
+    cycles(3);
+    #40.0 rst_n = 1'b1;
+    #20.0 en = 1'b1;
+    wait_range(1'b0, 6);
+    expect_hold("range raise after reset", flip_edge);
+    expect_level(1, 1'b0);
+  endtask
+
+  // a pin changed with the clock stopped after ready, code first and then range
+  task automatic stopped_clock_change();
+    for (int k = 0; k < 2; k++) begin
+      int seen;
+      park(1'b1, 5'd12);
+      enable_to(5'd12);
+      after_edge(70.0);
+      clock_on = 1'b0;
+      #200.0;
+      seen = edges;
+      freeze();
+      if (k == 0) code = 5'd20;
+      else high_range = 1'b0;
+      #2.0;
+      if (ready) fail("ready high 2 ns after the pin changed with the clock stopped");
+      #2000.0;
+
+      // back to what is applied, and away again
+      if (k == 0) code = 5'd12;
+      else high_range = 1'b1;
+      #2.0;
+      if (!ready) fail("ready not back with the applied value on the pin");
+      #500.0;
+      if (k == 0) code = 5'd20;
+      else high_range = 1'b0;
+      #2.0;
+      if (ready) fail("ready high 2 ns after the pin changed again");
+      #2000.0;
+      if (edges != seen) fail("a clock edge while the clock was stopped");
+      thaw();
+
+      clock_on = 1'b1;
+      if (k == 0) begin
+        wait_code(20, RampCycles);
+        wait_ready(20);
+        expect_level(20, 1'b0);
+      end else begin
+        wait_range(1'b1, RampCycles);
+        expect_hold("range lowering", flip_edge);
+        expect_level(12, 1'b1);
+      end
+    end
+  endtask
+
+  // samples from before the disable are never read after the wake
+  task automatic stale_samples();
+    // the code changed while disabled and again between the wake and the next edge
+    park(1'b1, 5'd5);
+    enable_to(5'd5);
+    park(1'b1, 5'd0);
+    after_edge(35.0);
+    en = 1'b1;
+    @(negedge idle) #0.5;
+    #40.0 code = 5'd2;
+    wait_ready(RampCycles);
+    expect_level(2, 1'b0);
+
+    // a range change cut short by en, withdrawn while disabled
+    park(1'b1, 5'd31);
+    enable_to(5'd31);
+    after_edge(40.0);
+    high_range = 1'b0;
+    cycles(10);
+    park(1'b1, 5'd31);
+    after_edge(35.0);
+    en = 1'b1;
+    wait_ready(RampCycles);
+    if (flip_edge > wake_edge) fail("range flipped after a change withdrawn while disabled");
+    expect_level(31, 1'b0);
+  endtask
+
   task automatic summary();
     int total = 0;
     foreach (case_names[i]) begin
@@ -637,6 +890,7 @@ module penrill_seq_tb;
 
     start_case("start");
     #5.0 rst_n = 1'b0;
+    en = 1'b0;
     #1.0 checking = 1'b1;
     #300.0 rst_n = 1'b1;
     park(1'b1, 5'd31);
@@ -667,6 +921,15 @@ module penrill_seq_tb;
 
     start_case("reset_mid_ramp");
     reset_mid_ramp();
+
+    start_case("filter_hold");
+    filter_hold();
+
+    start_case("stopped_clock_change");
+    stopped_clock_change();
+
+    start_case("stale_samples");
+    stale_samples();
 
     summary();
     $finish;
