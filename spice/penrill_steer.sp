@@ -54,12 +54,11 @@ xpass_n on_d vdd on vss sg13_lv_nmos w=0.5u l=0.13u
 xpass_p on_d vss on vdd sg13_lv_pmos w=0.5u l=0.13u
 
 * output stages, make before break
-* A gate falls only once the other gate has risen near vdd: its pull-down runs through a weak
-* thick-oxide wait device gated by the other gate, which passes little current until that gate
-* is well above its threshold. Both switches then conduct together for some ns, which costs
-* little while vdump sits near vc: the unit current splits between the two, and the pin stays
-* between the two codes except where vc and vdump part at fast corners (design notes, 'Carry
-* glitches in the low range'). A faster fall (a 1/0.45 wait device) let the falling gate drop to the
+* A gate falls only once the other gate has risen near its clamp: its pull-down runs through a
+* weak thick-oxide wait device gated by the other gate, which passes little current until that
+* gate is well above its threshold. Both switches then conduct together for some ns, saturated
+* under the clamps below, so the unit current splits by the two gates and not by vc against
+* vdump. A faster fall (a 1/0.45 wait device) let the falling gate drop to the
 * rising one's level, about 0.95 V, where neither switch carries the unit current at 0.72 V on
 * the drain: the unit drains fell by 0.2 V, and their recharge from vc gave the low-range carry
 * glitch of 2.4 LSB at tt. A pmos that held each risen gate would close a latch, and the
@@ -67,7 +66,8 @@ xpass_p on_d vss on vdd sg13_lv_pmos w=0.5u l=0.13u
 * rise: 0.3/1.5 charges the switch gate in about 15 ns (10 to 90 %, tt), so the gate-drain
 * feedthrough of 16 rising gates stays under 1 LSB of the low range
 * fall: 1/0.13 under a 0.3/1.5 thick-oxide wait device, about 22 ns (90 to 10 %, tt), starting
-* some 20 ns after the bit edge, once the rising gate is near vdd
+* some 20 ns after the bit edge, once the rising gate is near its clamp. The clamp alone takes
+* the first 0.1 V off the falling gate as soon as its rise device turns off.
 xon_rise gate_on on_n rise vdd sg13_lv_pmos w=0.3u l=1.5u
 xon_fall gate_on on_n on_x vss sg13_lv_nmos w=1u l=0.13u
 xon_wait on_x gate_off vss vss sg13_hv_nmos w=0.3u l=1.5u
@@ -93,6 +93,19 @@ xidle_off gate_off idle vss vss sg13_lv_nmos w=1u l=0.13u
 * range), where it moved by 0.15 to 0.45 V with the dump switch drained into vdd.
 xon vc gate_on d vss sg13_lv_nmos w=28u l=1u ng=4
 xoff vdump gate_off d vss sg13_lv_nmos w=28u l=1u ng=4
+
+* clamps
+* Each gate is held near the lower of vc and vdump plus a pMOS threshold, so both switches stay
+* saturated through a handover wherever that level lies under vdd (fast corners, low range).
+* With the gates at vdd both switches conducted in triode at the top of the handover, and at
+* ff_hot in the low range vc and vdump differ by tens of mV with the code, which tilted the split
+* by up to 2.2 LSB (design notes, 'Carry glitches in the low range'). Only their gates touch vc
+* and vdump. The clamp current, that of the rise device near the top, is about 0.9 uA a cell at
+* tt and 3 uA at ff_hot.
+xclamp_on_vc gate_on vc vss vdd sg13_lv_pmos w=4u l=0.5u
+xclamp_on_vdump gate_on vdump vss vdd sg13_lv_pmos w=4u l=0.5u
+xclamp_off_vc gate_off vc vss vdd sg13_lv_pmos w=4u l=0.5u
+xclamp_off_vdump gate_off vdump vss vdd sg13_lv_pmos w=4u l=0.5u
 
 * gate wires
 xc_on gate_on vss cparasitic c=3f
