@@ -115,6 +115,12 @@ Three attempts followed, each recorded with its run.
 
 At ff_hot the worst carries are now those away from mid-scale: +1.74 LSB at 3 to 4, +1.86 at 7 to 8, -2.03 at 23 to 24 and -2.10 at 27 to 28, and the scratch deck gives the same figures. The split is still the cause: the cascodes run in weak inversion in the low range, so ``vc`` and ``vdump`` follow the logarithm of their own currents, and at ff_hot they differ by 108 mV at code 27 (27 units to ``vc``, 4 to ``vdump``) and by -80 mV at code 4 (operating points in the same scratch folder), which no fixed offset cancels. A fix needs switches that stay saturated while both conduct, which a crossing near ``vc`` plus the switch threshold gives (near 1.1 V at ff_hot, but above 1.15 V at tt so that the unit drains do not fall), or a ``vdump`` servoed to ``vc``, which is a feedback amplifier with a stability row of its own. Neither is built. The pMOS level of the entry 'Output node outside its window' later brought the figure to 2.046 LSB (``signoff sim signoff/penrill.toml enable_low --corner ff_hot``, with the old filter), and with the 162 pF filter the CI run of commit 68c67fd reads 2.05 LSB. The row stays listed with that figure. Steps down in the low range, which ``enable_low`` does not take, reached 2.19 to 2.28 LSB at 8 to 7 in the scratch deck at ff_hot over the level variants tried. No row judges them yet.
 
+A fourth attempt followed, on the first of those two principles.
+
+4. Each switch gate is clamped by two 4/0.5 um pMOS to vss, with their gates on ``vc`` and ``vdump`` and their wells on vdd, so a risen gate stops near the lower of the two nodes plus a pMOS threshold. That is about 1.1 V at ff_hot in the low range, and at or near vdd at tt and at the ss corners. Both switches then stay saturated at the top of a handover, and the unit current splits by the two gates rather than by ``vc`` against ``vdump``. A scratch deck of the core at ff_hot in the low range, stepping 3 to 4, 7 to 8, 15 to 16, 23 to 24 and 27 to 28 and back, read at most 0.66 LSB against 2.23 LSB without the clamps. On the circuit of c015f85 ``signoff sim signoff/penrill.toml glitch --samples 0`` (extracted array) then gave 1.521 LSB at ff_hot, 1.289 at tt and 0.556 at ss_hot in the low range, and at ff_hot every carry stayed under 0.65 LSB, so the figure was the step to code 0. Both runs at ss_cold stopped with 'timestep too small', about 10 ns after bit 0 rose, and so did one or two of the eight runs with clamps whose wells sat on the gate, with 3 um clamps or with a single clamp on ``vdump``. Copies of the two ss_cold decks with reltol 1e-4 ran through in 315 and 334 s of CPU and gave 0.362 and 0.748 LSB.
+
+The clamps were then put on the circuit with the slower idle pull-down of the entry 'Turn-off under idle', and all eight runs of the same command went through at the deck's reltol of 1e-3. The low range reads 1.274 LSB at tt, 0.746 at ss_cold, 0.563 at ss_hot and 1.510 at ff_hot, and the high range 0.177, 0.362, 0.299 and 0.217 LSB. The low range's figure at tt and ff_hot is the step to code 0. The clamps draw the rise device's current near the top of the gate, about 0.9 uA a cell at tt and 3 uA at ff_hot, 28 uA more from vdd at code 31 and tt in a scratch deck of the core. Runs at ss_cold stopping on small changes of the cell mean that the deck stays close to the solver's limit with the clamps, and a stop would fail the row in CI.
+
 Crossings on the present circuit
 --------------------------------
 
@@ -252,3 +258,15 @@ Ready before the gate has moved
 -------------------------------
 
 The row ``ready_error`` reads the core alone on the sequencer's own timing at a target of 1 (``transition``). Its sources are typed out by ``scripts/gen_transition.py`` from an Icarus run of the RTL, so a change of the sequencer's timing fails the build until they are typed out again. The figure is the pin current averaged over the clock cycle after ``ready`` rises, against an operating point of the core at code 1 with the settle switch open. On the RTL of c015f85 it read 1.48 % low at tt and 3.84 % low at ss_hot after a range raise, +0.22 to +0.57 % after a lowering and +0.26 to +0.38 % after a wake (``signoff sim signoff/penrill.toml transition --samples 0`` at each corner, extracted array). The settle switch opened 2.0 us after the flip and 1.5 us after a wake, and at ss_hot ``ga`` then stood 6.4 mV short of its settled 0.8947 V after the raise. The first run of the deck took 224 s at tt, three quarters of it in the sparse solver's factorisation, and with KLU it took 58 s with every case within 0.002 %.
+
+Clock gate and settle hold
+--------------------------
+
+The sequencer's clock is gated while the sink is disabled by a negative-edge flip-flop that samples the first ``en`` stage and an AND with ``clk``, so 53 of its 56 flip-flops stop and only the ``en`` synchroniser and the gate run. The range synchroniser is read only once it has been sampled twice after the gate opened, and the code once it has been seen equal twice after that, so no step or ``ready`` follows a value sampled before the disable. After every range flip and every wake the settle switch stays closed, and ``ready`` low, for 60 cycles. ``ready`` is the registered ready while ``high_range`` and ``code`` match the applied range and target, so it falls without a clock, and a new code or range seen while settled is applied one edge after the settled state falls. Four failures were met on the way.
+
+1. The first run of ``bash tb/run.sh sequencer`` gave 46 'output unknown' failures in ``start`` and 47 in ``enable_disable_up``. The clear of the gated flip-flops was already low at time zero, and Icarus applies an asynchronous clear only on its falling edge, which the free-running clock of the old design had made up for at every edge. The testbenches now start ``en`` unknown and drive it low together with ``rst_n``. A scratch d_cosim deck of the sequencer gave every output known from the first nanosecond.
+2. Comparing the pins with the target and the range register let ``ready`` pulse high on the edge where a new target was taken, because the settled state fell on the same edge: a scratch count showed ``ready`` 4 cycles after a change from 0 to 31. A copy of both held while settled locked ``ready`` low on a change from 1 to 0 taken at once (two failures in a new ``code_change`` case), and the first version of the present rule deadlocked when a code arrived at a settled target of 0 (eight failures in a new case from 0 to 1). The testbench now checks that ``ready`` never pulses and that the target and the range register never move on an edge with the settled state high.
+3. With 59 gated flip-flops the flow stopped on a fanout of 16 against 8 at ``clkbuf_0_gated_clk`` (``signoff sim signoff/penrill.toml flow``), since the clock tree split 59 sinks into 16 leaves under one buffer. A buffer distance of 50 fixed the fanout but raised the clock power from 12.6 to 27.5 uW with 21 clock buffers. The present 53 gated flip-flops give 8 leaves at a distance of 100, a shape that holds up to 56.
+4. At 40 % core utilisation the detailed router spent 264 to 452 s on one Metal3 spacing violation, with a placement density of 0.6 or 0.5. At 35 % and 0.5 it routes in 28 s, and the whole flow takes 1.3 CPU-minutes.
+
+``make power`` on the gated sequencer gives 39.12 uA for the code-31 hold, 41.35 uA for the ramp and 4.97 uA for the idle window of 400 cycles disabled with the clock running. The enabled figures are about 9 uA above the ungated sequencer's, and the idle window is what ``idle_supply`` adds. A range changed while disabled is now read only after ``en``, so its flip waits for the clock and ``en`` to ``ready`` at code 31 takes 84 cycles in place of 76 (``enable`` at tt: 7.24 us to within 1 % against 7.04 us).
