@@ -120,9 +120,30 @@ Operation
 
 ``en`` and ``high_range`` pass through the same two-stage synchroniser. Once ``en`` is seen, the code stays at 0 for two cycles and then moves one LSB toward ``code`` every two cycles. ``code`` is taken after two equal samples, so a code change while enabled is slewed in the same way, and a ramp holds while the synchronised code is unsettled. The cascode is enabled whenever the code is not 0. ``en`` low clears the code and the cascode asynchronously.
 
-While disabled, both switches of every unit steering cell are off and both cascode bias copies are stopped, so the array carries no current, while the reference and the filter stay biased through the diode and enable never waits on the filter. The sequencer's clock is gated off then, except for the ``en`` synchroniser. On ``en`` the units return to the dump two cycles before the first step.
+While disabled, both switches of every unit steering cell are off and both cascode bias copies are stopped, so the array carries no current, while the reference and the filter stay biased through the diode and enable never waits on the filter. The sequencer's clock is gated off then, except for the ``en`` synchroniser. On ``en`` the units return to the dump at least three cycles before the first step, with the settle switch closed.
 
-``ready`` rises when the settle switch opens, 10 cycles after the last step, or at once when the target is 0 and a target has been taken since ``en``. After every range change and every enable, the settle switch also stays closed, and ``ready`` low, for 60 cycles, while the gate makes its large move. The ramp goes on meanwhile, so only short ramps wait on it. ``ready`` falls at once, without a clock, whenever ``high_range`` or ``code`` differ from what is applied. Every change needs the clock to be applied, so ``clk`` may be stopped once ``ready`` is high, or while ``en`` is low, only as long as neither pin changes.
+``ready`` rises when the settle switch opens. After every range flip and every wake from the disabled state, the switch stays closed for 60 cycles while the gate makes its large move, and the ramp goes on meanwhile, so only short ramps wait on it. Every change of ``high_range`` or ``code`` needs the clock to be applied. ``ready`` falls at once, without a clock, whenever either pin differs from what is applied, and it rises again only once the change has been applied and has settled. ``clk`` may therefore be stopped once ``ready`` is high, or while ``en`` is low, and a change made while it is stopped is applied once it runs again. While ``en`` is low the sequencer's clock is gated off for every flip-flop but the ``en`` synchroniser, so the pins are read only after ``en`` rises.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Event
+     - Behaviour
+   * - ``en`` rises
+     - The clock gate opens at the next falling edge, and ``idle`` falls on the second rising edge (the wake). The range is read from the fourth edge and the code from the fifth, which is also the earliest first step.
+   * - Wake
+     - The units return to the dump. The settle switch stays closed and ``ready`` low for 60 cycles.
+   * - Range flip, at code 0 only
+     - The code holds at 0 for 8 cycles. The switch stays closed and ``ready`` low for 60 cycles from the flip while the ramp goes on.
+   * - ``code`` or ``high_range`` change while enabled
+     - ``ready`` falls at once. The change is applied one cycle later, and a range change ramps to 0, flips and ramps back.
+   * - ``ready`` rises
+     - When the switch opens: 10 cycles after the last step and 60 cycles after the last flip or wake, whichever is later. At a target of 0, once the hold has run out.
+   * - ``ready`` falls
+     - Without a clock while a pin differs from what is applied, and asynchronously with ``en`` or ``rst_n`` low.
+   * - ``en`` falls
+     - The code and ``cas_en`` are cleared, the settle switch closes and ``idle`` rises, asynchronously. The clock is gated at the next falling edge.
 
 A range change is applied only at code 0. Made while enabled, it ramps the code to 0, switches the range there with the settle switch closed, holds the code at 0 for 8 cycles while the diode gate moves, and ramps back to the target, with ``ready`` low throughout. A range change made together with ``en``, or while disabled, is applied before the first step.
 

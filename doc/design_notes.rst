@@ -269,4 +269,4 @@ The sequencer's clock is gated while the sink is disabled by a negative-edge fli
 3. With 59 gated flip-flops the flow stopped on a fanout of 16 against 8 at ``clkbuf_0_gated_clk`` (``signoff sim signoff/penrill.toml flow``), since the clock tree split 59 sinks into 16 leaves under one buffer. A buffer distance of 50 fixed the fanout but raised the clock power from 12.6 to 27.5 uW with 21 clock buffers. The present 53 gated flip-flops give 8 leaves at a distance of 100, a shape that holds up to 56.
 4. At 40 % core utilisation the detailed router spent 264 to 452 s on one Metal3 spacing violation, with a placement density of 0.6 or 0.5. At 35 % and 0.5 it routes in 28 s, and the whole flow takes 1.3 CPU-minutes.
 
-``make power`` on the gated sequencer gives 39.12 uA for the code-31 hold, 41.35 uA for the ramp and 4.97 uA for the idle window of 400 cycles disabled with the clock running. The enabled figures are about 9 uA above the ungated sequencer's, and the idle window is what ``idle_supply`` adds. A range changed while disabled is now read only after ``en``, so its flip waits for the clock and ``en`` to ``ready`` at code 31 takes 84 cycles in place of 76 (``enable`` at tt: 7.24 us to within 1 % against 7.04 us).
+``make power`` on the gated sequencer gives 39.12 uA for the code-31 hold, 41.35 uA for the ramp and 4.97 uA for the idle window of 400 cycles disabled with the clock running. The enabled figures are about 9 uA above the ungated sequencer's, and the idle window is what ``idle_supply`` adds. The range is now read only after ``en``, so a flip for a range changed while disabled, or for the high range after reset, waits for the clock. ``en`` to ``ready`` at code 31 then takes 84 cycles where it took 76 for a range changed while disabled, and the whole circuit's first ramp, which follows reset release, starts two cycles later (``signoff sim signoff/penrill.toml enable --corner tt``: 7.24 us to within 1 % against 7.04 us).

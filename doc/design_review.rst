@@ -154,20 +154,20 @@ The built sink was run and read on commit 6fe7e42: a whole CI run on a clean clo
      - Covered by
    * - After a range raise at a target of 1 (ss_hot) the settle switch opened 2.0 us after the flip with ``ga`` 7 mV short of its 174 mV move, so the pin current was 4.25 % low when ``ready`` rose and took about 210 us to come within 1 %. ``en`` raised with ``high_range`` high just after reset release does the same.
      - serious
-     - Open. The settle switch must stay closed, and ``ready`` low, after every range flip until ``ga`` has settled at the slowest corner, while the ramp goes on.
-     - Open: a row on the pin current at the rise of ``ready`` after a range raise, a range lowering and a wake, 0.5 % or less (``ready_error`` in ``signoff/pending``).
+     - After every range flip, the one after reset included, and after every wake, the settle switch stays closed and ``ready`` low for 60 cycles while the ramp goes on.
+     - ``ready_error`` on ``transition``, the core on the sequencer's own timing at a target of 1 after a range raise, a range lowering and a wake, 0.5 % or less at four corners, and the sequencer testbench's case ``filter_hold``.
    * - At ff_hot in the low range, downward steps reached +2.20 LSB (8 to 7) and -2.36 LSB (24 to 23), upward steps -2.05 LSB, and the cascode's turn-off at the 1 to 0 step added a 143 uA spike, while ``low_glitch`` read only the upward ramp.
      - serious
-     - Both glitch rows now read the core on the sequencer's ramp timing from 0 to 31 and back to 0, the 1 to 0 step with the cascode's turn-off included (bench ``glitch``), and the whole circuit's two ramps have rows of their own. The handover itself is still open (``low_handover`` in ``signoff/pending``).
-     - ``glitch`` and ``low_glitch`` on ``glitch``, ``main_glitch`` and ``main_low_glitch`` on ``enable``, four corners. The low-range rows miss at ff_hot and are listed.
+     - Both glitch rows now read the core on the sequencer's ramp timing from 0 to 31 and back to 0, the 1 to 0 step with the cascode's turn-off included (bench ``glitch``), and the whole circuit's two ramps have rows of their own. Each switch gate is clamped near the lower of ``vc`` and ``vdump`` plus a pMOS threshold, so both switches stay saturated through a handover (fourth attempt in the design notes, 'Carry glitches in the low range').
+     - ``glitch`` and ``low_glitch`` on ``glitch``, ``main_glitch`` and ``main_low_glitch`` on ``enable``, four corners.
    * - With the clock stopped after ``ready``, lowering ``high_range`` or changing the code changes nothing, so 7.94 mA keeps flowing into a laser set for 1.98 mA with ``ready`` high.
      - serious
-     - Open. ``ready`` must fall without a clock whenever the ``high_range`` or ``code`` pins differ from what is applied, and every change needs the clock.
-     - Open: sequencer testbench case ``stopped_clock_change`` (``stopped_clock_change`` in ``signoff/pending``).
+     - ``ready`` falls without a clock whenever the ``high_range`` or ``code`` pins differ from the applied range and target, and every change needs the clock, which the README and the datasheet say.
+     - The sequencer testbench's case ``stopped_clock_change``, for both pins.
    * - While disabled every unit dumps into vdd, 7.91 mA from vdd and 211 uA from vddio in the high range at tt.
      - moderate
-     - Open. Both switches of every unit steering cell off and both cascode bias copies stopped while disabled, with the reference and the filter still biased.
-     - Open: a row on the current from both supplies while disabled, 20 uA or less (``idle_supply`` in ``signoff/pending``). The disabled phase of ``enable`` shows the present current.
+     - While disabled both switches of every unit steering cell are off and both cascode bias copies are stopped, with the reference and the filter still biased, and the sequencer's clock is gated but for its ``en`` synchroniser. A pull-down on the dump cascode's gate stops its leakage, and a pull-down on ``vcas`` driven by ``idle`` stops the pin when ``en`` falls, since the units' gates must fall slowly.
+     - ``idle_supply`` on ``idle``, both ranges, four corners, with the sequencer's idle estimate, and ``disable_time`` on the same runs.
    * - The array's 1 um Metal4 bars carry 4.1 mA (``d4``) and 2.05 mA (``d3``) against 2 mA per um, and signoff does not check current density.
      - serious
      - Open. Every drawn wire and via sized from the current that it carries.
@@ -190,8 +190,8 @@ The built sink was run and read on commit 6fe7e42: a whole CI run on a clean clo
      - The ``time`` of one ``.ci/run`` on a clean clone, recorded in the README.
    * - A wake from idle releases about 3.3 pC into ``ga`` (about 18 mV), which at a target of 1 would leave +0.6 to +0.85 % at the rise of ``ready``, and the plan still gave the closed filter's time constant as 0.15 us where it is 0.43 to 0.55 us.
      - serious
-     - Open. Every wake must start the settle hold of a range flip.
-     - Open: the wake case of ``ready_error``.
+     - Every wake starts the 60-cycle settle hold of a range flip, and the plan gives the closed filter's time constant as 0.43 to 0.55 us.
+     - The wake case of ``ready_error``.
    * - The whole-circuit decks of the plan (one merged run of both ranges and directions, and the range cases) came to about 138 of the 150 CPU-minutes.
      - serious
      - One whole-circuit run of 17.4 us a corner (high-range enable, off, the range lowered, the wake and the low-range ramp) at a reltol of 1e-3, which halved the time that the clock's edges cost, and the glitch scoring on the core alone at the sequencer's timing. One CI run took 135.2 CPU-minutes.
@@ -202,8 +202,8 @@ The built sink was run and read on commit 6fe7e42: a whole CI run on a clean clo
      - Open: the own current-density check with planted narrow cases (``current_density``).
    * - d_cosim draws no supply current, so the supply figure (275 uA) left out the logic.
      - serious
-     - The routed sequencer's power from the flow at 10 MHz and the typical Liberty, over a ramp's activity, is added to the simulated current as a labelled estimate and printed beside it. The clock gate while disabled comes with the idle state.
-     - ``supply_current`` on ``enable``, which prints ``isupply_simulated_ua`` and ``isupply_sequencer_estimate_ua`` beside their sum.
+     - The routed sequencer's power from the flow at 10 MHz and the typical Liberty, over a ramp's activity, is added to the simulated current as a labelled estimate and printed beside it. The clock is gated while disabled, and the idle window's estimate is added to the disabled current.
+     - ``supply_current`` on ``enable``, which prints ``isupply_simulated_ua`` and ``isupply_sequencer_estimate_ua`` beside their sum, and ``idle_supply`` on ``idle``.
    * - A single thick-oxide rating of 3.3 V fails the cascode's own 3.600 V drain-source and the six gates that swing to vddio, and one of 3.6 V contradicts the cascode's 3.3 V gate row without a cited source for the gate oxide.
      - moderate
      - One rating for each terminal pair, stated once beside the stress rows with its source: 3.3 V from the gate to the source or the drain, 3.6 V from drain to source. The cascode's three rows stay. The shifter and detector have the limited swing above. Meeting 3.3 V on the cascode's gate-drain needs a second thick-oxide device in series at the pin, which is open.

@@ -53,7 +53,7 @@ module penrill_seq (
   // start delay and samples taken since the gate opened
   // The first gated edge is the wake. The range and code synchronisers still hold what they
   // saw before the disable, so nothing is read from them until they have been refilled.
-  // idle falls with enable_seen, so the units are back on the dump two cycles before the first step.
+  // idle falls with enable_seen, so the units are back on the dump three cycles or more before the first step.
   logic [1:0] start;
   logic       running;
   logic [2:0] fresh;
