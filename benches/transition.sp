@@ -91,13 +91,17 @@ wrdata transition_wave.txt ipin v(ready) v(low_range) v(idle) v(settle) v(on0)
 wrdata transition_probe.txt v(xdut.ga) v(xdut.vc) v(xdut.d0) v(xdut.d4)
 
 * the copies come after the transient, so they do not double its run time
+* The static copies are solved with the sparse solver: with the clamped steering gates KLU
+* failed both gmin and source stepping at ss_cold and fell back to a transient operating point.
 alterparam static_copy = 1
 reset
+option sparse
 op
 let istatic = i(vsense_static)
 wrdata transition_static_high.txt istatic
 alterparam static_low = 1
 reset
+option sparse
 op
 let istatic = i(vsense_static)
 wrdata transition_static_low.txt istatic
