@@ -229,6 +229,8 @@ The first circuit kept every unit on the dump while disabled and drew 7.91 mA fr
 
 The row ``idle_supply`` takes the analog part from a transient of the core (``idle``: code 31, then every bit and ``cas_en`` low and ``settle`` and ``idle`` high on one edge, with the sequencer's clock input buffer running at 10 MHz), averaged over the last microseconds of 24 us, with the reference fed from a supply of its own. It adds the routed sequencer's idle window from ``make power``. The analog part reads 2.85 uA at tt, 1.77 uA at ss_cold, 1.52 uA at ss_hot and 4.31 uA at ff_hot in both ranges (``signoff sim signoff/penrill.toml idle --at high_range=0,1 --samples 0`` at each corner, extracted array, before the disable change below, which moves only the transition). Of the vdd part at tt, 0.15 uA is the clock buffer's switching and 3 nA the nine output buffers. A first check that each supply's mean agrees within 1 % between two late windows failed on vdd, because the clock buffer's charge a cycle scatters by about 2 % with the solver's time points. The check now applies to the sum of both supplies, where the scatter is 0.1 %.
 
+With the copies stopped, the mirror gate floats up toward vddio while ``vcas`` and ``vcasd`` are held at 0 V, and each mirror output then had 3.31 V from gate to drain at ss_cold and 3.28 V at ff_hot in the disabled and unpowered cases, against the 3.3 V gate rating (``signoff sim signoff/penrill.toml stress --samples 0``, read per device from the run folder's raw files). A 1/1 um hv pMOS from the mirror gate to vss, its gate on the level shifter's rail and its well on its source, now holds the mirror gate about a threshold above the rail. The same runs give 3.09 V at ss_cold and 3.20 V at ff_hot. In operation the mirror gate sits near the rail or under it, and ``fs`` at ff_hot gave the same full scale to five digits and the compliance within 0.0002 %. The clamp passes the mirror diode's leakage, 0.38 uA more from vddio at ff_hot while disabled.
+
 Turn-off under idle
 -------------------
 
