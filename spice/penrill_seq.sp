@@ -38,7 +38,7 @@ abridge_out [on4_dig on3_dig on2_dig on1_dig on0_dig cas_en_dig low_range_dig se
 * kit buffers on vdd, so the analog blocks see a real driver on the real supply. Each bit
 * line feeds 2^n steering cells of about 5 fF behind its 30 fF route, so the two widest
 * bits get a stronger buffer and every line sees about the same load for its drive. idle
-* drives three small gates in each of the 31 cells, about 0.2 pF.
+* drives about 1.3 pF of gates, most of it the 31 long output-gate pull-downs of the cells.
 xout_on0 on0 on0_gate vdd vss sg13g2_buf_1
 xout_on1 on1 on1_gate vdd vss sg13g2_buf_1
 xout_on2 on2 on2_gate vdd vss sg13g2_buf_1
