@@ -29,7 +29,7 @@ Penrill is a 5-bit VCSEL bias-current sink for IHP SG13G2. It sinks up to 7.94 m
 | `code[4:0]` | vdd | input | target code |
 | `ready` | vdd | output | enabled, at the target code, and the gate filter back in circuit |
 
-Every change of `high_range` or `code` needs the clock to be applied, and `ready` falls at once, without a clock, while either pin differs from what is applied. `clk` may be stopped once `ready` is high, or while `en` is low, as long as neither pin changes. A range change is applied only while the code is 0: made while enabled, it ramps the code down to 0, switches the range there, waits 8 cycles and ramps back to the target, with `ready` low throughout. A code change while enabled is slewed in the same way. After every range change and every enable the settle switch stays closed, and `ready` low, for 60 cycles while the gate settles. With a target of 0, `ready` rises once the target has been taken after `en`. While `en` is low both switches of every unit and both cascode bias copies are off, and the sequencer's clock is gated but for its `en` synchroniser.
+Every change of `high_range` or `code` needs the clock to be applied, and `ready` falls at once, without a clock, while either pin differs from what is applied. `clk` may be stopped once `ready` is high, or while `en` is low. A change made while it is stopped drops `ready` and is applied once the clock runs again. A range change is applied only while the code is 0: made while enabled, it ramps the code down to 0, switches the range there, waits 8 cycles and ramps back to the target, with `ready` low throughout. A code change while enabled is slewed in the same way. After every range flip and every wake from the disabled state the settle switch stays closed, and `ready` low, for 60 cycles while the gate settles, and the ramp goes on meanwhile. With a target of 0, `ready` rises once that hold has run out. While `en` is low both switches of every unit and both cascode bias copies are off, and the sequencer's clock is gated but for its `en` synchroniser, so the pins are read only after `en` rises.
 
 ## Results
 
