@@ -30,7 +30,7 @@ rcas ensource cas_en 50
 .control
 set wr_singlescale
 set wr_vecnames
-save i(vpinsense) v(cas_en) v(xdut.xcascode.vcas) v(xdut.cas_off) v(xdut.rail)
+save i(vpinsense) v(cas_en) v(xdut.xcascode.vcas) v(xdut.cas_off) v(xdut.xshift.rail)
 tran 0.2n 800n 0 0.5n
 let ipin = i(vpinsense)
 meas tran vcas_on find v(xdut.xcascode.vcas) at=590n
@@ -42,14 +42,14 @@ meas tran release_s when v(xdut.xcascode.vcas)=vcas_edge rise=1 td=200n
 meas tran on_s when ipin=ipin_edge rise=1 td=200n
 meas tran vcas_low_s when v(xdut.xcascode.vcas)=0.2 fall=1 td=600n
 meas tran stop_s when ipin=ipin_off fall=1 td=600n
-meas tran rail_min find v(xdut.rail) at=0
-meas tran rail_dip min v(xdut.rail) from=150n to=800n
+meas tran rail_min find v(xdut.xshift.rail) at=0
+meas tran rail_dip min v(xdut.xshift.rail) from=150n to=800n
 let release_ns = 1e9*(release_s - 200.5n)
 let on_ns = 1e9*(on_s - 200.5n)
 let vcas_low_ns = 1e9*(vcas_low_s - 600.5n)
 let stop_ns = 1e9*(stop_s - 600.5n)
 let ipin_on_ma = 1e3*ipin_on
 print release_ns on_ns vcas_low_ns stop_ns ipin_on_ma vcas_on rail_dip
-wrdata shift_timing_wave.txt ipin v(cas_en) v(xdut.xcascode.vcas) v(xdut.cas_off) v(xdut.rail)
+wrdata shift_timing_wave.txt ipin v(cas_en) v(xdut.xcascode.vcas) v(xdut.cas_off) v(xdut.xshift.rail)
 .endc
 .end

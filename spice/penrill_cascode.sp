@@ -1,5 +1,5 @@
 * output cascode with its replica bias, and the dump cascode with its own
-.subckt penrill_cascode vc vdump pin ga cas_en cas_off vdd_absent rail low_range idle vdd vddio vss
+.subckt penrill_cascode vc vdump pin ga cas_en cas_off vdd_absent low_range idle vdd vddio vss
 
 * output device, 124 fingers of 8 um, about 0.12 V overdrive at 7.94 mA
 xcas pin vcas vc vss sg13_hv_nmos w=992u l=0.45u ng=124
@@ -15,11 +15,6 @@ xrun run idle vdd vss sg13g2_inv_1
 xstop finger run vss vss sg13_lv_nmos w=20u l=0.13u ng=2
 xmirror_in mirror mirror vddio vddio sg13_hv_pmos w=20u l=1u ng=2
 xmirror_out vcas mirror vddio vddio sg13_hv_pmos w=20u l=1u ng=2
-* While the copies are stopped the mirror gate floats up toward vddio, with vcas and vcasd held
-* at 0 V, and reached 3.31 V across each mirror output's gate and drain at ss_cold. This clamp
-* holds it about a threshold above the shifter's rail, and stays off in operation, where the
-* mirror gate sits near the rail or under it.
-xclamp_mirror vss rail mirror mirror sg13_hv_pmos w=1u l=1u
 
 * replica stack
 * one output finger at the output's current density, on a level that stands for vc

@@ -1,6 +1,6 @@
 * level shifter for the cascode enable, cas_off high while the sink is off or vdd is absent,
 * vdd_absent high while vdd is absent
-.subckt penrill_shift cas_en cas_off vdd_absent rail vdd vddio vss
+.subckt penrill_shift cas_en cas_off vdd_absent vdd vddio vss
 
 xinv cas_en_n cas_en vdd vss sg13g2_inv_1
 
