@@ -119,7 +119,7 @@ A fourth attempt followed, on the first of those two principles.
 
 4. Each switch gate is clamped by two 4/0.5 um pMOS to vss, with their gates on ``vc`` and ``vdump`` and their wells on vdd, so a risen gate stops near the lower of the two nodes plus a pMOS threshold. That is about 1.1 V at ff_hot in the low range, and at or near vdd at tt and at the ss corners. Both switches then stay saturated at the top of a handover, and the unit current splits by the two gates rather than by ``vc`` against ``vdump``. A scratch deck of the core at ff_hot in the low range, stepping 3 to 4, 7 to 8, 15 to 16, 23 to 24 and 27 to 28 and back, read at most 0.66 LSB against 2.23 LSB without the clamps. On the circuit of c015f85 ``signoff sim signoff/penrill.toml glitch --samples 0`` (extracted array) then gave 1.521 LSB at ff_hot, 1.289 at tt and 0.556 at ss_hot in the low range, and at ff_hot every carry stayed under 0.65 LSB, so the figure was the step to code 0. Both runs at ss_cold stopped with 'timestep too small', about 10 ns after bit 0 rose, and so did one or two of the eight runs with clamps whose wells sat on the gate, with 3 um clamps or with a single clamp on ``vdump``. Copies of the two ss_cold decks with reltol 1e-4 ran through in 315 and 334 s of CPU and gave 0.362 and 0.748 LSB.
 
-The clamps were then put on the circuit with the slower idle pull-down of the entry 'Turn-off under idle', and all eight runs of the same command went through at the deck's reltol of 1e-3. The low range reads 1.274 LSB at tt, 0.746 at ss_cold, 0.563 at ss_hot and 1.510 at ff_hot, and the high range 0.177, 0.362, 0.299 and 0.217 LSB. The low range's figure at tt and ff_hot is the step to code 0. The clamps draw the rise device's current near the top of the gate, about 0.9 uA a cell at tt and 3 uA at ff_hot, 28 uA more from vdd at code 31 and tt in a scratch deck of the core. Runs at ss_cold stopping on small changes of the cell mean that the deck stays close to the solver's limit with the clamps, and a stop would fail the row in CI.
+The clamps were then put on the circuit with the slower idle pull-down of the entry 'Turn-off under idle', and all eight runs of the same command went through at the deck's reltol of 1e-3. The low range reads 1.274 LSB at tt, 0.746 at ss_cold, 0.563 at ss_hot and 1.510 at ff_hot, and the high range 0.177, 0.362, 0.299 and 0.217 LSB. The low range's figure at tt and ff_hot is the step to code 0. The clamps draw the rise device's current near the top of the gate, about 0.9 uA a cell at tt and 3 uA at ff_hot, 28 uA more from vdd at code 31 and tt in a scratch deck of the core. Runs at ss_cold stopping on small changes of the cell mean that the deck stays close to the solver's limit with the clamps, and a stop would fail the row in CI. With the mirror clamp of the entry 'Supply current while disabled' added, both ss_cold runs stopped in the first whole CI run, and the circuit without the steering clamps stopped as well at ss_cold in the low range (at 1.41 us), so the deck's margin at ss_cold is small with or without them.
 
 Crossings on the present circuit
 --------------------------------
@@ -229,7 +229,7 @@ The first circuit kept every unit on the dump while disabled and drew 7.91 mA fr
 
 The row ``idle_supply`` takes the analog part from a transient of the core (``idle``: code 31, then every bit and ``cas_en`` low and ``settle`` and ``idle`` high on one edge, with the sequencer's clock input buffer running at 10 MHz), averaged over the last microseconds of 24 us, with the reference fed from a supply of its own. It adds the routed sequencer's idle window from ``make power``. The analog part reads 2.85 uA at tt, 1.77 uA at ss_cold, 1.52 uA at ss_hot and 4.31 uA at ff_hot in both ranges (``signoff sim signoff/penrill.toml idle --at high_range=0,1 --samples 0`` at each corner, extracted array, before the disable change below, which moves only the transition). Of the vdd part at tt, 0.15 uA is the clock buffer's switching and 3 nA the nine output buffers. A first check that each supply's mean agrees within 1 % between two late windows failed on vdd, because the clock buffer's charge a cycle scatters by about 2 % with the solver's time points. The check now applies to the sum of both supplies, where the scatter is 0.1 %.
 
-With the copies stopped, the mirror gate floats up toward vddio while ``vcas`` and ``vcasd`` are held at 0 V, and each mirror output then had 3.31 V from gate to drain at ss_cold and 3.28 V at ff_hot in the disabled and unpowered cases, against the 3.3 V gate rating (``signoff sim signoff/penrill.toml stress --samples 0``, read per device from the run folder's raw files). A 1/1 um hv pMOS from the mirror gate to vss, its gate on the level shifter's rail and its well on its source, now holds the mirror gate about a threshold above the rail. The same runs give 3.09 V at ss_cold and 3.20 V at ff_hot. In operation the mirror gate sits near the rail or under it, and ``fs`` at ff_hot gave the same full scale to five digits and the compliance within 0.0002 %. The clamp passes the mirror diode's leakage, 0.38 uA more from vddio at ff_hot while disabled.
+With the copies stopped, the mirror gate floats up toward vddio while ``vcas`` and ``vcasd`` are held at 0 V, and each mirror output then has 3.31 V from gate to drain at ss_cold (disabled) and 3.28 V at ff_hot (unpowered), against the 3.3 V gate rating (``signoff sim signoff/penrill.toml stress --samples 0``, read per device from the run folder's raw files). A 1/1 um hv pMOS from the mirror gate to vss, its gate on the level shifter's rail and its well on its source, held the mirror gate about a threshold above the rail and gave 3.09 V at ss_cold and 3.20 V at ff_hot, with ``fs`` at ff_hot unchanged to five digits in full scale. It was not kept. In the first whole CI run with it (commit 0955e25), ``glitch`` stopped with 'timestep too small' at the VCSEL junction at ss_cold in both ranges, and the transition deck's operating point under KLU fell back to a transient one at ff_hot, where the same decks had run through on the circuit without it. The mirror pMOS stay listed under ``stress_hv_gate``, whose worst device is the output cascode at 3.60 V.
 
 Turn-off under idle
 -------------------
