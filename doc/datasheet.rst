@@ -147,20 +147,20 @@ While disabled, both switches of every unit steering cell are off and both casco
 
 A range change is applied only at code 0. Made while enabled, it ramps the code to 0, switches the range there with the settle switch closed, holds the code at 0 for 8 cycles while the diode gate moves, and ramps back to the target, with ``ready`` low throughout. A range change made together with ``en``, or while disabled, is applied before the first step.
 
-With a 10 MHz clock a ramp to code 31 takes 6.2 us. In the whole-circuit bench ``en`` rises 0.2 us after reset release, so the first ramp also waits on the 8-cycle hold of the range change that reset release makes in the high range, and the current is within 1 % of its final value about 7.05 us after ``en`` rises (table below, row on enable).
+With a 10 MHz clock a ramp to code 31 takes 6.2 us. In the whole-circuit bench ``en`` rises 0.2 us after reset release, so the first ramp also waits on the 8-cycle hold of the range change that reset release makes in the high range, and the current is within 1 % of its final value 7.24 to 7.26 us after ``en`` rises (table below, row on enable). Since the range is read only after ``en``, that flip waits for the clock gate to open.
 
 Characteristics
 ---------------
 
 The table gives every row of the specification and of the project over the four sign-off corners: tt (1.2 V, 27 C, vddio 3.3 V), ss_cold (ss, 1.08 V, -20 C, worst-case passives, vddio 3.0 V), ss_hot (ss, 1.08 V, 85 C, worst-case passives, vddio 3.0 V) and ff_hot (ff, 1.32 V, 85 C, best-case passives, vddio 3.6 V). Min and Max are the least and greatest values over the corners, the ranges and the mismatch samples that the row names, and Typ is the value at tt where the row has one value there. The column From names what was simulated: "extracted array" means the whole circuit with the unit array from its extraction with capacitance and every other block from its schematic; "extracted array (rc)" is the array alone with wire resistance; "schematic" is the unit bench's single fingers.
 
-The figures come from the CI run of commit 4c54a7c on 2026-12-26 (``signoff run`` on ``signoff/penrill.toml`` and ``signoff/penrill_array.toml``, ended SIGNOFF OPEN and SIGNOFF PASS), typed into the table below by ``scripts/datasheet_table.py`` from signoff's ``values.csv``. The supply row is the simulated current (270.8 to 279.9 uA over the corners, 276.4 uA at tt) plus an estimate of 31.5 uA for the sequencer from ``report_power`` on its routed layout at 10 MHz with the typical Liberty over a ramp, since the co-simulated logic draws no supply current. The estimate is on the safe side, because OpenSTA counts the flip-flops' clock-pin energy twice (design notes, 'Sequencer supply current as an estimate from the flow').
+The figures come from the CI run of commit 999ac9d on 2026-12-26 (``signoff run`` on ``signoff/penrill.toml`` and ``signoff/penrill_array.toml``, ended SIGNOFF OPEN and SIGNOFF PASS), typed into the table below by ``scripts/datasheet_table.py`` from signoff's ``values.csv``. The supply row is the simulated current (300.8 uA at tt) plus an estimate of 41.35 uA for the sequencer from ``report_power`` on its routed layout at 10 MHz with the typical Liberty over a ramp, since the co-simulated logic draws no supply current. The specification bounds it at tt only, and the same sum reads 415 uA at ff_hot, where the clamps on the steering gates draw about 3 uA a cell. The disabled-state row adds 4.97 uA for the sequencer over 400 disabled cycles with its clock gated, to 1.5 to 4.8 uA simulated. Both estimates are on the safe side, because OpenSTA counts the flip-flops' clock-pin energy twice (design notes, 'Sequencer supply current as an estimate from the flow').
 
 .. include:: datasheet_table.rst
 
-Three rows are not met. The low-range carry glitch of the core on the sequencer's ramp reaches 2.19 LSB at ff_hot on the way down (8 to 7), and the whole circuit's low-range ramp 2.03 LSB, against 2 LSB, after three recorded attempts and the level change after them (design notes, 'Carry glitches in the low range' and 'Glitches in both directions'). The output cascode's gate-drain voltage reaches 3.59 V with the pin at 3.6 V while disabled, against the thick-oxide gate rating of 3.3 V (design notes, 'Thick-oxide gates at vddio'). Every other sg13_hv device stays within that rating.
+One row is not met. The output cascode's gate-drain voltage reaches 3.60 V with the pin at 3.6 V while disabled, against the thick-oxide gate rating of 3.3 V (design notes, 'Thick-oxide gates at vddio'), and each bias copy's mirror pMOS reaches 3.31 V at ss_cold while the copies are stopped (design notes, 'Supply current while disabled'). The low-range carries now meet 2 LSB with the clamped steering gates (design notes, 'Carry glitches in the low range').
 
-At the five crossings of the ranges outside the four corners, ``fs`` gives ``vc`` at full scale of 0.722 V or more and compliance of 0.080 % or less, and ``noise`` gives at most 34.8 pA/rtHz at 1 MHz and 931 pA/rtHz at 10 kHz (design notes, 'Crossings on the present circuit'). The 30-sample DNL at every corner was last run on an earlier circuit (commit 4b804f9), at most 0.082 LSB.
+At the five crossings of the ranges outside the four corners, ``fs`` gave ``vc`` at full scale of 0.722 V or more and compliance of 0.080 % or less, and ``noise`` at most 34.8 pA/rtHz at 1 MHz and 931 pA/rtHz at 10 kHz (design notes, 'Crossings on the present circuit'). Those runs, and the 30-sample DNL at every corner (commit 4b804f9, at most 0.082 LSB), were made on earlier circuits, before the idle state and the clamped steering gates, and have not been run again.
 
 Plots
 -----
@@ -313,4 +313,4 @@ The unit array with its diode fingers is drawn common-centroid in Magic from the
 .. image:: penrill_array.png
    :width: 60 %
 
-The sequencer is placed and routed by the kit's stock OpenROAD flow (``flow/``, ``make flow``) on a die of 18026 um2 with a core of 9344 um2: 268 standard cells, 45 of them flip-flops, and 4590 um2 of cells with 42 % utilisation (``signoff sim signoff/penrill.toml flow``). The timing is read on the routed layout with its OpenRCX parasitics, one corner at a time, with the kit's slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty and a 5 % derate on cells and nets. Every input and output is constrained at a fifth of the 100 ns period, and the clears ``rst_n`` and ``en`` are timed for recovery and removal. The table gives the routing and slack rows.
+The sequencer is placed and routed by the kit's stock OpenROAD flow (``flow/``, ``make flow``) on a die of 23080 um2 with a core of 13227 um2: 324 standard cells, 56 of them flip-flops, and 5681 um2 of cells with 43 % utilisation (the flow bench of the CI run of 999ac9d). One negative-edge flip-flop and an AND gate the clock of 53 flip-flops while the sink is disabled, and the timing reads the gated flip-flops through the AND with propagated clocks and clock-gating checks on it. The timing is read on the routed layout with its OpenRCX parasitics, one corner at a time, with the kit's slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty and a 5 % derate on cells and nets. Every input and output is constrained at a fifth of the 100 ns period, and the clears ``rst_n`` and ``en`` are timed for recovery and removal. The table gives the routing and slack rows.

@@ -227,7 +227,7 @@ Supply current while disabled
 
 The first circuit kept every unit on the dump while disabled and drew 7.91 mA from vdd and 211 uA from vddio in the high range at tt. Each unit steering cell now takes ``idle`` from the sequencer, which is high while the sink is disabled: a header cuts the supply of both rise devices and both switch gates are pulled low. Both bias copies stop through a 20/0.13 um switch in the source of the replica's finger, which costs about 2 % of the copies' current (68.70 against 69.93 uA at ff_hot, code 0, from operating points of a scratch deck made from the ``stress`` run folder of c015f85). An operating point of the disabled core in that deck then gave 0.23 uA from vdd and 2.70 uA from vddio at tt, but 7.78 uA from vdd at ff_hot. With the copies stopped, ``vcasd`` floated near 0.5 V, and the 992 um dump cascode passed that current from vdd into the 31 dump switches that were off. A pull-down on ``vcasd`` driven by ``idle`` brought vdd to 0.18 uA at ff_hot. The vddio part is the level shifter's rail, about 2.8 uA in the bleed and 0.8 uA in the vdd detector's trickle at ff_hot.
 
-The row ``idle_supply`` takes the analog part from a transient of the core (``idle``: code 31, then every bit and ``cas_en`` low and ``settle`` and ``idle`` high on one edge, with the sequencer's clock input buffer running at 10 MHz), averaged over the last microseconds of 24 us, with the reference fed from a supply of its own. It adds the routed sequencer's idle window from ``make power``. The analog part reads 2.85 uA at tt, 1.77 uA at ss_cold, 1.52 uA at ss_hot and 4.31 uA at ff_hot in both ranges (``signoff sim signoff/penrill.toml idle --at high_range=0,1 --samples 0`` at each corner, extracted array, before the disable change below, which moves only the transition). Of the vdd part at tt, 0.15 uA is the clock buffer's switching and 3 nA the nine output buffers. A first check that each supply's mean agrees within 1 % between two late windows failed on vdd, because the clock buffer's charge a cycle scatters by about 2 % with the solver's time points. The check now applies to the sum of both supplies, where the scatter is 0.1 %.
+The row ``idle_supply`` takes the analog part from a transient of the core (``idle``: code 31, then every bit and ``cas_en`` low and ``settle`` and ``idle`` high on one edge, with the sequencer's clock input buffer running at 10 MHz), averaged over the last microseconds of 24 us, with the reference fed from a supply of its own. It adds the routed sequencer's idle window from ``make power``. In the CI run of 999ac9d the analog part reads 2.90 uA at tt, 1.77 uA at ss_cold, 1.53 uA at ss_hot and 4.76 uA at ff_hot, the same in both ranges within 0.03 uA, and with the sequencer's 4.97 uA the row reads 7.87, 6.74, 6.50 and 9.72 uA against 20 uA (extracted array). Of the vdd part at tt, 0.15 uA is the clock buffer's switching and 3 nA the nine output buffers. A first check that each supply's mean agrees within 1 % between two late windows failed on vdd, because the clock buffer's charge a cycle scatters by about 2 % with the solver's time points. The check now applies to the sum of both supplies, where the scatter is 0.1 %.
 
 With the copies stopped, the mirror gate floats up toward vddio while ``vcas`` and ``vcasd`` are held at 0 V, and each mirror output then has 3.31 V from gate to drain at ss_cold (disabled) and 3.28 V at ff_hot (unpowered), against the 3.3 V gate rating (``signoff sim signoff/penrill.toml stress --samples 0``, read per device from the run folder's raw files). A 1/1 um hv pMOS from the mirror gate to vss, its gate on the level shifter's rail and its well on its source, held the mirror gate about a threshold above the rail and gave 3.09 V at ss_cold and 3.20 V at ff_hot, with ``fs`` at ff_hot unchanged to five digits in full scale. It was not kept. In the first whole CI run with it (commit 0955e25), ``glitch`` stopped with 'timestep too small' at the VCSEL junction at ss_cold in both ranges, and the transition deck's operating point under KLU fell back to a transient one at ff_hot, where the same decks had run through on the circuit without it. The mirror pMOS stay listed under ``stress_hv_gate``, whose worst device is the output cascode at 3.60 V.
 

@@ -33,58 +33,62 @@ Every change of `high_range` or `code` needs the clock to be applied, and `ready
 
 ## Results
 
-Signoff's `spec/table.md` from `signoff run signoff/penrill.toml`, run by `.ci/run` with an empty HOME on a clean clone of commit ab8c8f4 on 2026-12-26, at tt, ss_cold, ss_hot and ff_hot. `time bash .ci/run` gave:
+Signoff's `spec/table.md` from `signoff run signoff/penrill.toml`, run by `.ci/run` with an empty HOME on a clean clone of commit 999ac9d on 2026-12-26, at tt, ss_cold, ss_hot and ff_hot. `time bash .ci/run` gave:
 
 ```
-real    21m13.450s
-user    122m39.844s
-sys     1m9.800s
+real    22m3.061s
+user    136m47.820s
+sys     1m9.947s
 ```
 
-That is 123.8 CPU-minutes on 8 cores, against the 150 that a two-core machine can spend within CI's 120 minutes. The run of commit 4c54a7c, whose circuit and benches are the same, took 135.2 CPU-minutes and gave the same table. Its run folders put 51 CPU-minutes in the whole-circuit transients, 28 in the 240 dc solutions of DNL and the mismatch rows, 18 in the core's ramp for the glitch rows, and the rest in every other bench, the faults, the flow and the build. The unit array is simulated from its extraction (capacitance), and every other block from its schematic, which signoff's status column calls the schematic. Mismatch rows take 30 fixed-seed samples: DNL at tt, full scale at all four corners, both from one dc solution a sample. The whole-circuit rows come from one run a corner: enable in the high range, `en` low with the range lowered, and the wake with its low-range ramp. The glitch rows `glitch` and `low_glitch` read the analog core alone on the sequencer's ramp timing, up from code 0 to 31 and back down, and the whole circuit's two ramps have rows of their own. The supply row adds an estimate for the sequencer, whose co-simulation draws no supply current: 31.5 uA from `report_power` on the routed sequencer at 10 MHz with the typical Liberty over a ramp, on the safe side since OpenSTA counts the flip-flops' clock-pin energy twice; the `enable` bench prints the simulated part and the estimate beside their sum. The model row compares the real-number model with the transistors, the logic rows come from Icarus and the flow rows from the routed sequencer. That run ended SIGNOFF OPEN: the three rows that failed, the low-range glitch of the core (2.19 LSB at ff_hot), the low-range glitch of the whole circuit (2.03 LSB at ff_hot) and the thick-oxide gate row (3.59 V on the output cascode's gate-drain against 3.3 V), are listed in `signoff/pending`. The datasheet, `doc/datasheet.rst`, gives the same rows with their least, typical and greatest values.
+That is 138.0 CPU-minutes on 8 cores, against the 150 that a two-core machine can spend within CI's 120 minutes. Its run folders put 53 CPU-minutes in the whole-circuit transients, 29 in the 240 dc solutions of DNL and the mismatch rows, 21 in the core's ramp for the glitch rows, 4 each in the transition and idle decks, and the rest in every other bench, the faults, the flow and the build. The unit array is simulated from its extraction (capacitance), and every other block from its schematic, which signoff's status column calls the schematic. Mismatch rows take 30 fixed-seed samples: DNL at tt, full scale at all four corners, both from one dc solution a sample. The whole-circuit rows come from one run a corner: enable in the high range, `en` low with the range lowered, and the wake with its low-range ramp. The glitch rows `glitch` and `low_glitch` read the analog core alone on the sequencer's ramp timing, up from code 0 to 31 and back down, and the whole circuit's two ramps have rows of their own. `ready_error` reads the core alone on the sequencer's own timing at a target of 1 after a range raise, a range lowering and a wake, and `idle_supply` and `disable_time` read the core disabled from code 31 with the clock input buffer running. The supply rows add an estimate for the sequencer, whose co-simulation draws no supply current: `report_power` on the routed sequencer at 10 MHz with the typical Liberty, 41.35 uA over a ramp for the code-31 row and 4.97 uA over 400 disabled cycles for the idle row, on the safe side since OpenSTA counts the flip-flops' clock-pin energy twice. The benches print the simulated part and the estimate beside their sum. The model row compares the real-number model with the transistors, the logic rows come from Icarus and the flow rows from the routed sequencer. That run ended SIGNOFF OPEN: the one row that failed, the thick-oxide gate row (3.60 V on the output cascode's gate-drain against 3.3 V), is listed in `signoff/pending`. The commits after 999ac9d change only documents and the pending list's wording. The datasheet, `doc/datasheet.rst`, gives the same rows with their least, typical and greatest values.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| High-range full-scale current at the pin at 2.0 V | at least 7.6224, at most 8.2576 | 7.8973 | mA | ss_hot high_range=1 | 7.8973 | 7.9142 | met on the schematic |
-| DNL, both ranges, fixed-seed mismatch | at most 0.5 | 0.076841 | LSB | tt high_range=0 sample 5 | 0.0075915 | 0.076841 | met on the schematic |
-| Full-scale current change, pin from 1.1 V to 3.0 V | at most 0.5 | 0.081925 | % | ff_hot high_range=0 | 0.018072 | 0.081925 | met on the schematic |
-| Output current noise at 1 MHz, high-range full scale | at most 100 | 35.404 | pA/rtHz | ff_hot | 30.265 | 35.404 | met on the schematic |
-| Enable to within 1% of the code-31 current, whole circuit | at most 10 | 7.0601 | us | ss_hot | 7.0425 | 7.0601 | met on the schematic |
-| Overshoot after enable, whole circuit | at most 1 | 0.31404 | % | ff_hot | 0.10235 | 0.31404 | met on the schematic |
-| Current from both supplies at code 31, clock running, pin current excluded | at most 400 | 307.85 | uA | tt | 307.85 | 307.85 | met on the schematic |
-| Model full-scale current against the transistors | at most 1 | 0.29466 | % | ss_hot | 0.075546 | 0.29466 | met on the schematic |
-| Whole circuit, code-31 current into the laser load | at least 7.6224, at most 8.2576 | 7.9027 | mA | ss_hot | 7.9027 | 7.9307 | met on the schematic |
-| Whole circuit, largest step error of the enable ramp | at most 0.5 | 0.066573 | LSB | tt | 0.066573 | 0.066573 | met on the schematic |
+| High-range full-scale current at the pin at 2.0 V | at least 7.6224, at most 8.2576 | 7.8966 | mA | ss_hot high_range=1 | 7.8966 | 7.9107 | met on the schematic |
+| DNL, both ranges, fixed-seed mismatch | at most 0.5 | 0.076828 | LSB | tt high_range=0 sample 5 | 0.0075787 | 0.076828 | met on the schematic |
+| Full-scale current change, pin from 1.1 V to 3.0 V | at most 0.5 | 0.093083 | % | ff_hot high_range=1 | 0.020216 | 0.093083 | met on the schematic |
+| Output current noise at 1 MHz, high-range full scale | at most 100 | 35.419 | pA/rtHz | ff_hot | 30.272 | 35.419 | met on the schematic |
+| Enable to within 1% of the code-31 current, whole circuit | at most 10 | 7.2637 | us | ss_hot | 7.2403 | 7.2637 | met on the schematic |
+| Overshoot after enable, whole circuit | at most 1 | 0.29475 | % | tt | 0.16493 | 0.29475 | met on the schematic |
+| Current from both supplies at code 31, clock running, pin current excluded | at most 400 | 342.13 | uA | tt | 342.13 | 342.13 | met on the schematic |
+| Model full-scale current against the transistors | at most 1 | 0.30351 | % | ss_hot | 0.12532 | 0.30351 | met on the schematic |
+| Whole circuit, code-31 current into the laser load | at least 7.6224, at most 8.2576 | 7.9018 | mA | ss_hot | 7.9018 | 7.9237 | met on the schematic |
+| Whole circuit, largest step error of the enable ramp | at most 0.5 | 0.090053 | LSB | tt | 0.090053 | 0.090053 | met on the schematic |
 | Self-checking sequencer testbench around the model, failures | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Icarus reset test, outputs unknown after reset | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Sequencer layout, violations after detailed routing | at most 0 | 0 |  | tt | 0 | 0 | met |
-| Worst setup slack, slow and fast corners, 5% derate | at least 0 | 78.26 | ns | tt | 78.26 | 78.26 | met |
-| Worst hold slack, slow and fast corners, 5% derate | at least 0 | 0.1006 | ns | tt | 0.1006 | 0.1006 | met |
-| Output current noise at 10 kHz, high-range full scale | at most 1000 | 906.62 | pA/rtHz | ff_hot | 655.16 | 906.62 | met on the schematic (stretch) |
-| Full-scale current change, pin from 1.1 V to 3.0 V | at most 0.1 | 0.081925 | % | ff_hot high_range=0 | 0.018072 | 0.081925 | met on the schematic (stretch) |
-| Low-range full-scale current at the pin at 2.0 V | at least 1.90464, at most 2.06336 | 1.987 | mA | ff_hot high_range=0 | 1.9812 | 1.987 | met on the schematic |
-| Steering output node vc at full scale | at least 0.7, at most 0.85 | 0.83981 | V | ss_hot high_range=0 | 0.73475 | 0.83981 | met on the schematic |
-| High-range full-scale current at the pin at 2.0 V, fixed-seed mismatch | at least 7.6224, at most 8.2576 | 7.8026 | mA | ss_cold high_range=1 sample 22 | 7.8026 | 8.016 | met on the schematic |
-| Low-range full-scale current at the pin at 2.0 V, fixed-seed mismatch | at least 1.90464, at most 2.06336 | 2.0121 | mA | tt high_range=0 sample 13 | 1.9603 | 2.0121 | met on the schematic |
+| Worst setup slack, slow and fast corners, 5% derate | at least 0 | 29.408 | ns | tt | 29.408 | 29.408 | met |
+| Worst hold slack, slow and fast corners, 5% derate | at least 0 | 0.1034 | ns | tt | 0.1034 | 0.1034 | met |
+| Output current noise at 10 kHz, high-range full scale | at most 1000 | 903.82 | pA/rtHz | ff_hot | 655.82 | 903.82 | met on the schematic (stretch) |
+| Full-scale current change, pin from 1.1 V to 3.0 V | at most 0.1 | 0.093083 | % | ff_hot high_range=1 | 0.020216 | 0.093083 | met on the schematic (stretch) |
+| Low-range full-scale current at the pin at 2.0 V | at least 1.90464, at most 2.06336 | 1.9812 | mA | ss_cold high_range=0 | 1.9812 | 1.9863 | met on the schematic |
+| Steering output node vc at full scale | at least 0.7, at most 0.85 | 0.83683 | V | ss_hot high_range=0 | 0.72872 | 0.83683 | met on the schematic |
+| High-range full-scale current at the pin at 2.0 V, fixed-seed mismatch | at least 7.6224, at most 8.2576 | 7.8026 | mA | ss_cold high_range=1 sample 22 | 7.8026 | 8.0133 | met on the schematic |
+| Low-range full-scale current at the pin at 2.0 V, fixed-seed mismatch | at least 1.90464, at most 2.06336 | 2.0116 | mA | tt high_range=0 sample 13 | 1.9602 | 2.0116 | met on the schematic |
 | A-SC over S-SC mirror output resistance, 64 uA, drain at 0.7 V | at least 4 | 5.1123 |  | ff_hot | 5.1123 | 9.6434 | met on the schematic |
-| Core on the sequencer's ramp timing, high range, codes 0 to 31 and back to 0, largest excursion of the pin current outside the band between two successive code plateaus | at most 2 | 1.3148 | LSB | ff_hot high_range=1 | 0.1448 | 1.3148 | met on the schematic |
-| Core on the sequencer's ramp timing, low range, codes 0 to 31 and back to 0, largest excursion outside the band between two successive code plateaus | at most 2 | 2.195 | LSB | ff_hot high_range=0 | 0.70991 | 2.195 | missed on the schematic |
-| Whole circuit, high-range ramp after enable, largest excursion outside the band between two successive code plateaus | at most 2 | 1.3367 | LSB | ff_hot | 0.060387 | 1.3367 | met on the schematic |
-| Whole circuit, low-range ramp after the wake, largest excursion outside the band between two successive code plateaus | at most 2 | 2.0337 | LSB | ff_hot | 0.3232 | 2.0337 | missed on the schematic |
-| Unit drain over the finger's knee (99% of its current at 1.2 V), code 31, pin at 2.0 V | at least 20 | 86.285 | mV | ss_hot high_range=1 | 86.285 | 410.68 | met on the schematic |
-| Whole circuit after the range is lowered while disabled and the sink enabled again, code-31 current into the laser load at the end of the run | at least 1.90464, at most 2.06336 | 1.9898 | mA | ff_hot | 1.983 | 1.9898 | met on the schematic |
-| Whole circuit, from the range register's change to low to within 1% of the settled low-range code-31 current | at most 10 | 7.0283 | us | ss_hot | 7.0179 | 7.0283 | met on the schematic |
+| Core on the sequencer's ramp timing, high range, codes 0 to 31 and back to 0, largest excursion of the pin current outside the band between two successive code plateaus | at most 2 | 0.36186 | LSB | ss_cold high_range=1 | 0.17655 | 0.36186 | met on the schematic |
+| Core on the sequencer's ramp timing, low range, codes 0 to 31 and back to 0, largest excursion outside the band between two successive code plateaus | at most 2 | 1.5095 | LSB | ff_hot high_range=0 | 0.56262 | 1.5095 | met on the schematic |
+| Whole circuit, high-range ramp after enable, largest excursion outside the band between two successive code plateaus | at most 2 | 0.2248 | LSB | ff_hot | 0.070652 | 0.2248 | met on the schematic |
+| Whole circuit, low-range ramp after the wake, largest excursion outside the band between two successive code plateaus | at most 2 | 0.66523 | LSB | ff_hot | 0.3443 | 0.66523 | met on the schematic |
+| Unit drain over the finger's knee (99% of its current at 1.2 V), code 31, pin at 2.0 V | at least 20 | 82.172 | mV | ss_hot high_range=1 | 82.172 | 390.59 | met on the schematic |
+| Whole circuit after the range is lowered while disabled and the sink enabled again, code-31 current into the laser load at the end of the run | at least 1.90464, at most 2.06336 | 1.9893 | mA | ff_hot | 1.983 | 1.9893 | met on the schematic |
+| Whole circuit, from the range register's change to low to within 1% of the settled low-range code-31 current | at most 10 | 6.9306 | us | ss_hot | 6.915 | 6.9306 | met on the schematic |
+| Core on the sequencer's timing at a target of 1, pin current averaged over the clock cycle that follows the rise of ready, against its settled value, after a range raise, a range lowering and a wake from idle, largest magnitude | at most 0.5 | 0.23678 | % | ff_hot | 0.068221 | 0.23678 | met on the schematic |
+| Current from vdd and vddio while disabled with the clock running, reference excluded, analog core from a transient and the routed sequencer's estimate included | at most 20 | 9.7249 | uA | ff_hot high_range=1 | 6.499 | 9.7249 | met on the schematic |
+| Core at code 31, every sequencer output changed as en falling changes it on one source edge, to the pin current under 1 % of its code-31 value | at most 10 | 6.5243 | ns | ss_hot high_range=0 | 2.2017 | 6.5243 | met on the schematic |
+| Whole circuit, high range at code 31, from en falling to the pin current under 1 % of its code-31 value | at most 10 | 7.3069 | ns | ss_hot | 3.3855 | 7.3069 | met on the schematic |
 | Largest voltage across any two terminals of an sg13_lv device, codes 0, 1 and 31, pin 1.1 to 3.6 V, vddio 3.6 V, vdd present or at 0 V | at most 1.32 | 1.32 | V | ff_hot | 1.08 | 1.32 | met on the schematic |
-| Largest gate-source voltage of the output cascode, same cases | at most 3.3 | 1.1007 | V | ss_hot | 0.9227 | 1.1007 | met on the schematic |
-| Largest gate-drain voltage of the output cascode, same cases | at most 3.6 | 3.5928 | V | ss_cold | 3.5896 | 3.5928 | met on the schematic |
+| Largest gate-source voltage of the output cascode, same cases | at most 3.3 | 1.0987 | V | ss_cold | 0.92119 | 1.0987 | met on the schematic |
+| Largest gate-drain voltage of the output cascode, same cases | at most 3.6 | 3.6 | V | tt | 3.6 | 3.6 | met on the schematic |
 | Largest drain-source voltage of the output cascode, same cases | at most 3.6 | 3.6 | V | ss_cold | 3.5999 | 3.6 | met on the schematic |
-| Largest gate-source or gate-drain voltage of any sg13_hv device, same cases | at most 3.3 | 3.5928 | V | ss_cold | 3.5896 | 3.5928 | missed on the schematic |
-| Largest drain-source voltage of any sg13_hv device, same cases | at most 3.6 | 3.6 | V | ss_cold | 3.5999 | 3.6 | met on the schematic |
-| Largest vc at code 1, both ranges, pin 1.1 to 3.6 V | at most 1.25 | 1.0985 | V | ss_hot | 0.99181 | 1.0985 | met on the schematic |
-| Current through the vdd pin held at 0 V, vddio 3.6 V | at most 0.1 | 0.00039342 | uA | ff_hot | 2.4076e-05 | 0.00039342 | met on the schematic |
-| Pin current while disabled and while vdd is at 0 V, pin 1.1 to 3.6 V | at most 1 | 0.023389 | uA | ff_hot | 4.6717e-07 | 0.023389 | met on the schematic |
-| Largest pin current while the supplies and the reference come up, sink disabled, both supply orders and a late reference | at most 1 | 0.10094 | uA | ss_cold sequence=1 | 0.069436 | 0.10094 | met on the schematic |
-| Largest cascode gate voltage while the supplies and the reference come up, sink disabled | at most 0.2 | 0.14125 | V | ss_cold sequence=1 | 0.00709 | 0.14125 | met on the schematic |
+| Largest gate-source or gate-drain voltage of any sg13_hv device, same cases | at most 3.3 | 3.6 | V | tt | 3.6 | 3.6 | missed on the schematic |
+| Largest drain-source voltage of any sg13_hv device, same cases | at most 3.6 | 3.6 | V | tt | 3.6 | 3.6 | met on the schematic |
+| Largest vc at code 1, both ranges, pin 1.1 to 3.6 V | at most 1.25 | 1.0906 | V | ss_hot | 0.98564 | 1.0906 | met on the schematic |
+| Current through the vdd pin held at 0 V, vddio 3.6 V | at most 0.1 | 0.00039466 | uA | ff_hot | 2.4137e-05 | 0.00039466 | met on the schematic |
+| Pin current while disabled and while vdd is at 0 V, pin 1.1 to 3.6 V | at most 1 | 0.019488 | uA | ff_hot | 4.1348e-07 | 0.019488 | met on the schematic |
+| Largest pin current while the supplies and the reference come up, sink disabled, both supply orders and a late reference | at most 1 | 0.099224 | uA | ss_cold sequence=1 | 0.069433 | 0.099224 | met on the schematic |
+| Largest cascode gate voltage while the supplies and the reference come up, sink disabled | at most 0.2 | 0.13739 | V | ss_cold sequence=1 | 0.0041786 | 0.13739 | met on the schematic |
 
 The drawn array, from `signoff run signoff/penrill_array.toml` in the same run (DRC, LVS and extraction with wire resistance passed, SIGNOFF PASS):
 
