@@ -186,7 +186,7 @@ The built sink was run and read on commit 6fe7e42: a whole CI run on a clean clo
      - ``main_code31`` on ``enable``, four corners.
    * - One CI run took 276 CPU-minutes, about 140 minutes on two cores against CI's 120.
      - serious
-     - DNL and the mismatch rows on one dc solution a sample, one whole-circuit transient a corner through both ranges, and the step scoring on core-only decks. One CI run on a clean clone took 135.2 CPU-minutes (24 min 55 s on 8 cores).
+     - DNL and the mismatch rows on one dc solution a sample, one whole-circuit transient a corner through both ranges, and the step scoring on core-only decks. One CI run on a clean clone took 135.2 CPU-minutes (24 min 55 s on 8 cores), and one of 999ac9d 138.0 (22 min 3 s).
      - The ``time`` of one ``.ci/run`` on a clean clone, recorded in the README.
    * - A wake from idle releases about 3.3 pC into ``ga`` (about 18 mV), which at a target of 1 would leave +0.6 to +0.85 % at the rise of ``ready``, and the plan still gave the closed filter's time constant as 0.15 us where it is 0.43 to 0.55 us.
      - serious
@@ -194,7 +194,7 @@ The built sink was run and read on commit 6fe7e42: a whole CI run on a clean clo
      - The wake case of ``ready_error``.
    * - The whole-circuit decks of the plan (one merged run of both ranges and directions, and the range cases) came to about 138 of the 150 CPU-minutes.
      - serious
-     - One whole-circuit run of 17.4 us a corner (high-range enable, off, the range lowered, the wake and the low-range ramp) at a reltol of 1e-3, which halved the time that the clock's edges cost, and the glitch scoring on the core alone at the sequencer's timing. One CI run took 135.2 CPU-minutes.
+     - One whole-circuit run of 17.4 us a corner (high-range enable, off, the range lowered, the wake and the low-range ramp) at a reltol of 1e-3, which halved the time that the clock's edges cost, and the glitch scoring on the core alone at the sequencer's timing. One CI run took 135.2 CPU-minutes, and 138.0 with the idle state, the clamped steering gates and the transition and idle decks (commit 999ac9d).
      - The ``time`` of one ``.ci/run``, recorded in the README.
    * - A current-density rule by net charges a 0.6 um row track of ``d4`` with the net's 4.1 mA and every finger strip with its net's current, never sees ``vdump`` at 7.94 mA (code 0, enabled), and left out TopVia1.
      - serious
@@ -208,3 +208,15 @@ The built sink was run and read on commit 6fe7e42: a whole CI run on a clean clo
      - moderate
      - One rating for each terminal pair, stated once beside the stress rows with its source: 3.3 V from the gate to the source or the drain, 3.6 V from drain to source. The cascode's three rows stay. The shifter and detector have the limited swing above. Meeting 3.3 V on the cascode's gate-drain needs a second thick-oxide device in series at the pin, which is open.
      - ``stress_hv_gate``, ``stress_hv_drain`` and the cascode's three rows in ``stress``.
+   * - With the idle state, a 1/0.13 um pull-down on each output switch gate released the switches' channel charge into ``vc`` within 1 ns of ``en`` falling, a spike of 1.1 mA at the pin at tt (20 LSB in the low range), and the pin still took 10.4 to 11.4 ns at ss_hot to fall under 1 %.
+     - serious
+     - A pull-down on ``vcas`` driven by ``idle`` stops the cascode first, and the gate pull-down is 0.3/8 um, so the gates fall in about 30 ns (design notes, 'Turn-off under idle').
+     - ``disable_time`` on ``idle`` and ``main_disable`` on ``enable``, 10 ns or less, four corners.
+   * - With the bias copies stopped, ``vcasd`` floated near 0.5 V and the dump cascode leaked 7.6 uA from vdd at ff_hot into the dump switches that were off.
+     - moderate
+     - ``vcasd`` is pulled low by ``idle``.
+     - ``idle_supply`` on ``idle``.
+   * - With the bias copies stopped, each copy's mirror gate floats toward vddio while ``vcas`` and ``vcasd`` are held at 0 V, 3.31 V from gate to drain at ss_cold against the 3.3 V rating. A clamp to the level shifter's rail held it at 3.09 V, but with it two decks stopped or fell back at single corners in CI, and it was not kept.
+     - moderate
+     - Open, within the listed row ``stress_hv_gate``, whose worst device is the output cascode at 3.60 V.
+     - ``stress_hv_gate`` in ``stress``.
