@@ -29,13 +29,17 @@ def edges(level_of):
     return points
 
 
-def source(name, node, points):
-    words = [f"{time * 1e9:.1f}n {LEVELS[level]}" for time, level in points]
+def pwl(name, node, words):
+    """A PWL source with six time-value pairs a continuation line."""
     lines = [f"{name} {node} 0 pwl("]
     for first in range(0, len(words), 6):
         lines.append("+ " + " ".join(words[first:first + 6]))
     lines.append("+ )")
     return lines
+
+
+def source(name, node, points):
+    return pwl(name, node, [f"{time * 1e9:.1f}n {LEVELS[level]}" for time, level in points])
 
 
 def main(path):

@@ -9,6 +9,8 @@ import sys
 import tempfile
 from pathlib import Path
 
+from gen_ramp import pwl
+
 TESTBENCH = "tb/penrill_transition_tb.sv"
 RTL = "rtl/penrill_seq.sv"
 # d_cosim's output delay, which the whole circuit puts behind every edge of the gate netlist
@@ -104,12 +106,7 @@ def number(nanoseconds):
 
 
 def source(name, node, corners):
-    words = [f"{number(time)} {LEVELS[value]}" for time, value in corners]
-    lines = [f"{name} {node} 0 pwl("]
-    for first in range(0, len(words), 6):
-        lines.append("+ " + " ".join(words[first:first + 6]))
-    lines.append("+ )")
-    return lines
+    return pwl(name, node, [f"{number(time)} {LEVELS[value]}" for time, value in corners])
 
 
 def main(path):
