@@ -55,7 +55,8 @@ xslow_rise cas_en_n cas_en vdd vdd sg13_lv_pmos w=0.3u l=2u
 xfast_fall cas_en_n cas_en vss vss sg13_lv_nmos w=1u l=0.13u
 xoff_core vcas cas_en_n vss vss sg13_hv_nmos w=10u l=0.45u ng=2
 * A third pull-down, driven straight from idle, stops the sink when en falls. It does not act at
-* the step from code 1 to 0, where idle stays low, so that step keeps the slow gate above.
+* the step from code 1 to 0, where idle stays low, so that step keeps the slow gate above. At
+* 10 um the pin took 7.5 to 8.9 ns at the ss corners to fall under 1 %, and 5.8 to 6.6 ns at 20 um.
 xidle_cas vcas idle vss vss sg13_hv_nmos w=20u l=0.45u ng=4
 
 * dump cascode
