@@ -254,12 +254,12 @@ The cascode now has a third pull-down on ``vcas``, 20/0.45 um, driven straight f
      - 0.55 LSB, 6.4 ns
      - 1.24 LSB, 6.6 ns
 
-At ff_hot a 10 um version of the same pull-down gave 0.02 and 0.06 LSB, 3.2 and 3.5 ns. The ``idle`` bench on the changed circuit gives 6.22 ns (high range) and 6.44 ns (low range) at ss_hot. In the waveform of the remaining spike at ss_cold (low range) the output gate rises from 1.080 to 1.156 V over the nanosecond in which the bit falls, while neither its rise device nor its pull-down holds it yet, and the pin follows. The turn-off has no row, so the spike is recorded here.
+At ff_hot a 10 um version of the same pull-down gave 0.02 and 0.06 LSB, 3.2 and 3.5 ns. The ``idle`` bench on the changed circuit gave 6.22 ns (high range) and 6.44 ns (low range) at ss_hot. With the clamped steering gates of the entry 'Carry glitches in the low range', the CI run of 999ac9d reads 3.30 to 6.22 ns (high range) and 2.41 to 6.52 ns (low range) over the four corners on the ``idle`` bench (row ``disable_time``), and 3.39 to 7.31 ns for the whole circuit from ``en`` (row ``main_disable``). The same scratch deck on that circuit gives 0.03 and 0.07 LSB over the code-31 current at tt, with the output gate falling from 90 % to 10 % in 28.4 ns (high range) and 24.8 ns (low range). In the waveform of the remaining spike at ss_cold (low range) the output gate rises from 1.080 to 1.156 V over the nanosecond in which the bit falls, while neither its rise device nor its pull-down holds it yet, and the pin follows. The turn-off has no row, so the spike is recorded here.
 
 Ready before the gate has moved
 -------------------------------
 
-The row ``ready_error`` reads the core alone on the sequencer's own timing at a target of 1 (``transition``). Its sources are typed out by ``scripts/gen_transition.py`` from an Icarus run of the RTL, so a change of the sequencer's timing fails the build until they are typed out again. The figure is the pin current averaged over the clock cycle after ``ready`` rises, against an operating point of the core at code 1 with the settle switch open. On the RTL of c015f85 it read 1.48 % low at tt and 3.84 % low at ss_hot after a range raise, +0.22 to +0.57 % after a lowering and +0.26 to +0.38 % after a wake (``signoff sim signoff/penrill.toml transition --samples 0`` at each corner, extracted array). The settle switch opened 2.0 us after the flip and 1.5 us after a wake, and at ss_hot ``ga`` then stood 6.4 mV short of its settled 0.8947 V after the raise. The first run of the deck took 224 s at tt, three quarters of it in the sparse solver's factorisation, and with KLU it took 58 s with every case within 0.002 %.
+The row ``ready_error`` reads the core alone on the sequencer's own timing at a target of 1 (``transition``). Its sources are typed out by ``scripts/gen_transition.py`` from an Icarus run of the RTL, so a change of the sequencer's timing fails the build until they are typed out again. The figure is the pin current averaged over the clock cycle after ``ready`` rises, against an operating point of the core at code 1 with the settle switch open. On the RTL of c015f85 it read 1.48 % low at tt and 3.84 % low at ss_hot after a range raise, +0.22 to +0.57 % after a lowering and +0.26 to +0.38 % after a wake (``signoff sim signoff/penrill.toml transition --samples 0`` at each corner, extracted array). The settle switch opened 2.0 us after the flip and 1.5 us after a wake, and at ss_hot ``ga`` then stood 6.4 mV short of its settled 0.8947 V after the raise. The first run of the deck took 224 s at tt, three quarters of it in the sparse solver's factorisation, and with KLU it took 58 s with every case within 0.002 %. With the 60-cycle hold of the entry 'Clock gate and settle hold' the CI run of 999ac9d reads 0.138 % at tt, 0.101 % at ss_cold, 0.068 % at ss_hot and 0.237 % at ff_hot, the range raise being the worst case at each corner, and what remains is mostly the settle switch's injection of about 0.05 to 0.07 mV on ``ga``. The static copies are solved with the sparse solver, since with the clamped steering gates KLU fell back to a transient operating point at ss_cold.
 
 Clock gate and settle hold
 --------------------------

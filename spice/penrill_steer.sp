@@ -77,7 +77,7 @@ xoff_wait off_x gate_on vss vss sg13_hv_nmos w=0.3u l=1.5u
 
 * idle
 * While the sink is disabled both gates are pulled low and the rise devices lose their supply,
-* so the unit carries nothing. The output gate falls slowly, in about 30 ns at tt, because its
+* so the unit carries nothing. The output gate falls slowly, in 25 to 28 ns at tt, because its
 * channel charge goes to vc: a 1/0.13 pull-down dropped it in under 1 ns, and the cascode passed
 * a 1.1 mA spike to the pin at tt, 4.3 LSB in the high range and 20 LSB in the low range. The
 * cascode's own idle pull-down stops the pin first. The header is wide beside the 0.3/1.5 rise
