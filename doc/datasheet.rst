@@ -8,7 +8,7 @@ Penrill sinks a programmable DC bias current from the cathode of a VCSEL. A 5-bi
 
 The current is mirrored from a 64 uA reference into an array of 124 unit fingers. Each finger is an asymmetric self-cascode: an sg13_hv nMOS on the source side sets the threshold, and a short sg13_lv nMOS on the drain side with the same gate holds it in saturation without a cascode bias line. The reference enters a diode of the same fingers, one finger in the high range and four in the low range, and an rppd and cap_cmim low-pass filter (0.71 MOhm, 162 pF) on the shared gate sets the noise. Every unit has its own steering cell, which sends the unit's current to the output node ``vc`` or to a dump node held near ``vc`` by a copy of the output cascode. An sg13_hv cascode carries the current from ``vc`` to the pin.
 
-A synthesized sequencer ramps the code by one LSB every two clock cycles on enable, on every code change and through every range change, so the laser never sees a step larger than one LSB. A switch across the filter resistor is closed at code 0 and through every ramp, so the gate follows the reference quickly, and opens 10 cycles after the ramp ends.
+A synthesized sequencer ramps the code by one LSB every two clock cycles on enable, on every code change and through every range change, so the code changes by one LSB at a time. The pin current can still leave the band between two successive plateaus by more than one LSB at a step. The four excursion rows under Characteristics give how far, for the core's ramps and the whole circuit's in each range. A switch across the filter resistor is closed at code 0 and through every ramp, so the gate follows the reference quickly, and opens 10 cycles after the ramp ends.
 
 ::
 
@@ -112,6 +112,8 @@ Operating conditions
      - 
      - 10
      - MHz
+
+Except the unit bench's single fingers, which take an ideal 64 uA, every figure here was made with a bench reference of 64 uA from ``vddio`` with 100 MOhm and 1 pF across it and the shot noise of 64 uA (2qI), as a cascoded bias block gives. Full scale is 124 times the current that enters the diode in the high range and 31 times in the low range, and that current is the source's own plus (``vddio`` minus the ``ref`` voltage) over the source's resistance, so full scale follows the reference. A source with 1 MOhm across it adds 3 to 4 % to full scale, most of the 4 % that the specification allows on high-range full scale (Design review, 'First review').
 
 ``vddio`` may be present while ``vdd`` is at 0 V. The cascode gate is then held low, and no thin-oxide device sees more than 1.32 V.
 

@@ -1,6 +1,6 @@
 # Penrill
 
-Penrill is a 5-bit VCSEL bias-current sink for IHP SG13G2. It sinks up to 7.94 mA from the laser cathode in 256 uA steps, or up to 1.98 mA in 64 uA steps, set by the `high_range` pin. The unit cell is an asymmetric self-cascode (A-SC): an sg13_hv nMOS on the source side sets the threshold, and a short sg13_lv nMOS on the drain side with the same gate holds it in saturation without a cascode bias line. A 64 uA reference enters a range-switched diode of the same fingers, an rppd and cap_cmim low-pass filters the shared gate, and 31 identical unit steering cells, each with its own make-before-break driver, send every unit's current to the output or, through a dump cascode that holds the dump node where the output node sits, to the core supply. An sg13_hv cascode carries the current to the pin in the 3.3 V domain. A synthesized sequencer ramps the code one LSB every two clock cycles on enable, so the laser never sees a step larger than one LSB. The unit array with its diode fingers is drawn common-centroid in Magic and simulated from its extraction.
+Penrill is a 5-bit VCSEL bias-current sink for IHP SG13G2. It sinks up to 7.94 mA from the laser cathode in 256 uA steps, or up to 1.98 mA in 64 uA steps, set by the `high_range` pin. The unit cell is an asymmetric self-cascode (A-SC): an sg13_hv nMOS on the source side sets the threshold, and a short sg13_lv nMOS on the drain side with the same gate holds it in saturation without a cascode bias line. A 64 uA reference enters a range-switched diode of the same fingers, an rppd and cap_cmim low-pass filters the shared gate, and 31 identical unit steering cells, each with its own make-before-break driver, send every unit's current to the output or, through a dump cascode that holds the dump node where the output node sits, to the core supply. An sg13_hv cascode carries the current to the pin in the 3.3 V domain. A synthesized sequencer ramps the code one LSB every two clock cycles on enable, so the code changes by one LSB at a time. The pin current can still leave the band between two successive plateaus by more than one LSB at a step, and the glitch rows under Results give the largest excursion in each range. The unit array with its diode fingers is drawn common-centroid in Magic and simulated from its extraction.
 
 ```
  vddio -- reference 64 uA                              vddio -- VCSEL -- pin
