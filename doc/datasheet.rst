@@ -113,7 +113,7 @@ Operating conditions
      - 10
      - MHz
 
-Except the unit bench's single fingers, which take an ideal 64 uA, every figure here was made with a bench reference of 64 uA from ``vddio`` with 100 MOhm and 1 pF across it and the shot noise of 64 uA (2qI), as a cascoded bias block gives. Full scale is 124 times the current that enters the diode in the high range and 31 times in the low range, and that current is the source's own plus (``vddio`` minus the ``ref`` voltage) over the source's resistance, so full scale follows the reference. A source with 1 MOhm across it adds 3 to 4 % to full scale, most of the 4 % that the specification allows on high-range full scale (Design review, 'First review').
+Except the unit bench's single fingers, which take an ideal 64 uA, every figure here was made with a bench reference of 64 uA from ``vddio`` with 100 MOhm and 1 pF across it and the shot noise of 64 uA (2qI), as a cascoded bias block gives. Full scale is 124 times the current that enters the diode in the high range and 31 times in the low range, and that current is the source's own plus (``vddio`` minus the ``ref`` voltage) over the source's resistance, so full scale follows the reference. In the ``fs`` runs of the CI run of commit 06122d9 (extracted array) the bench source delivered 64.021 to 64.030 uA, 2.1 to 3.0 V across its 100 MOhm. Scaled to a source with 1 MOhm across it, that excess adds 3.2 to 4.4 % to high-range full scale, against the 4 % that the specification allows (Design review, 'First review', estimated 3 to 4 %).
 
 ``vddio`` may be present while ``vdd`` is at 0 V. The cascode gate is then held low, and no thin-oxide device sees more than 1.32 V.
 

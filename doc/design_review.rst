@@ -220,7 +220,7 @@ The built sink was run and read on commit 6fe7e42: a whole CI run on a clean clo
      - moderate
      - Open, within the listed row ``stress_hv_gate``, whose worst device is the output cascode at 3.60 V.
      - ``stress_hv_gate`` in ``stress``.
-   * - The README and the datasheet said the laser never sees a step over one LSB, where ``low_glitch`` reads 1.51 LSB, and gave no source resistance for the reference.
+   * - The README and the datasheet said the laser never sees a step over one LSB, where ``low_glitch`` reads 1.51 LSB (CI run of 999ac9d), and gave no reference source resistance.
      - minor
-     - Both documents corrected.
+     - Both corrected.
      - ``low_glitch`` on ``glitch``, and ``fs``.

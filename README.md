@@ -41,7 +41,7 @@ user    136m47.820s
 sys     1m9.947s
 ```
 
-That is 138.0 CPU-minutes on 8 cores, against the 150 that a two-core machine can spend within CI's 120 minutes. Its run folders put 53 CPU-minutes in the whole-circuit transients, 29 in the 240 dc solutions of DNL and the mismatch rows, 21 in the core's ramp for the glitch rows, 4 each in the transition and idle decks, and the rest in every other bench, the faults, the flow and the build. The unit array is simulated from its extraction (capacitance), and every other block from its schematic, which signoff's status column calls the schematic. Mismatch rows take 30 fixed-seed samples: DNL at tt, full scale at all four corners, both from one dc solution a sample. The whole-circuit rows come from one run a corner: enable in the high range, `en` low with the range lowered, and the wake with its low-range ramp. The glitch rows `glitch` and `low_glitch` read the analog core alone on the sequencer's ramp timing, up from code 0 to 31 and back down, and the whole circuit's two ramps have rows of their own. `ready_error` reads the core alone on the sequencer's own timing at a target of 1 after a range raise, a range lowering and a wake, and `idle_supply` and `disable_time` read the core disabled from code 31 with the clock input buffer running. The supply rows add an estimate for the sequencer, whose co-simulation draws no supply current: `report_power` on the routed sequencer at 10 MHz with the typical Liberty, 41.35 uA over a ramp for the code-31 row and 4.97 uA over 400 disabled cycles for the idle row, on the safe side since OpenSTA counts the flip-flops' clock-pin energy twice. The benches print the simulated part and the estimate beside their sum. The model row compares the real-number model with the transistors, the logic rows come from Icarus and the flow rows from the routed sequencer. That run ended SIGNOFF OPEN: the one row that failed, the thick-oxide gate row (3.60 V on the output cascode's gate-drain against 3.3 V), is listed in `signoff/pending`. The commits after 999ac9d change only documents, one netlist comment, the pending list's wording and the line writer that the two source generators now share, whose outputs stay byte-identical. A second clean run, on 7475214, which carries those commits, gave the same table in 133.7 CPU-minutes (real 21m54s). A third, on 3e84ae9, which adds only comments and notes, gave the same table in 162.9 CPU-minutes (real 26m18s), over the 150 allowed, so the budget is not held with margin on this machine and stands in `signoff/pending` as `ci_cpu`. The datasheet, `doc/datasheet.rst`, gives the same rows with their least, typical and greatest values.
+That is 138.0 CPU-minutes on 8 cores, against the 150 that a two-core machine can spend within CI's 120 minutes. Its run folders put 53 CPU-minutes in the whole-circuit transients, 29 in the 240 dc solutions of DNL and the mismatch rows, 21 in the core's ramp for the glitch rows, 4 each in the transition and idle decks, and the rest in every other bench, the faults, the flow and the build. The unit array is simulated from its extraction (capacitance), and every other block from its schematic, which signoff's status column calls the schematic. Mismatch rows take 30 fixed-seed samples: DNL at tt, full scale at all four corners, both from one dc solution a sample. The whole-circuit rows come from one run a corner: enable in the high range, `en` low with the range lowered, and the wake with its low-range ramp. The glitch rows `glitch` and `low_glitch` read the analog core alone on the sequencer's ramp timing, up from code 0 to 31 and back down, and the whole circuit's two ramps have rows of their own. `ready_error` reads the core alone on the sequencer's own timing at a target of 1 after a range raise, a range lowering and a wake, and `idle_supply` and `disable_time` read the core disabled from code 31 with the clock input buffer running. The supply rows add an estimate for the sequencer, whose co-simulation draws no supply current: `report_power` on the routed sequencer at 10 MHz with the typical Liberty, 41.35 uA over a ramp for the code-31 row and 4.97 uA over 400 disabled cycles for the idle row, on the safe side since OpenSTA counts the flip-flops' clock-pin energy twice. The benches print the simulated part and the estimate beside their sum. The model row compares the real-number model with the transistors, the logic rows come from Icarus and the flow rows from the routed sequencer. That run ended SIGNOFF OPEN: the one row that failed, the thick-oxide gate row (3.60 V on the output cascode's gate-drain against 3.3 V), is listed in `signoff/pending`. The commits after 999ac9d change only documents, one netlist comment, the pending list's wording and the line writer that the two source generators now share, whose outputs stay byte-identical. A second clean run, on 7475214, which carries those commits, gave the same table in 133.7 CPU-minutes (real 21m54s). A third, on 3e84ae9, which adds only comments and notes, gave the same table in 162.9 CPU-minutes (real 26m18s), over the 150 allowed, and a fourth, on 06122d9, which changes only documents, gave the same table in 238.4 CPU-minutes (real 40m11s), with each bench's ngspice time 1.6 to 2.0 times that of 999ac9d by the run folders' file times, so the budget is not held on this machine and stands in `signoff/pending` as `ci_cpu`. The datasheet, `doc/datasheet.rst`, gives the same rows with their least, typical and greatest values.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
